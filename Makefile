@@ -1,0 +1,39 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup netlist test stage check clean
+all: netlist
+
+setup:
+	bash .ci/setup
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top-level .subckt lines; they are restored here
+# a hierarchical leaf embeds its children, so any sheet change remakes every netlist
+build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	    -o build/spice -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	    build/spice/$*.raw.spice > $@
+	rm -f build/spice/$*.raw.spice
+	grep -q '^\.subckt $* ' $@
+
+test:
+	tclsh tests/all.tcl
+
+# the stage at typical: the whole-stage function bench
+stage: netlist
+	signoff sim signoff/stage.toml function --corner tt
+
+check: netlist test
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+pigeon-residue whole stage, -2 dBFS tone at 127/4096 fs
+.include spice/integrator.spice
+.include spice/summer.spice
+.include spice/quantizer.spice
+.include spice/dac.spice
+.include spice/stage.spice
+
+.include benches/stage_fixture.spice
+
+.param ts=10n tstart=20n clocked=1 ramped=1 udc=0 dlycode=16 gaincode=16
+.param ftone={127/4096/ts} amplitude={0.5*10**(-2/20)/2}
+
+.option method=gear reltol=1e-3
+.control
+set num_threads=1
+save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 resp resn vdda_src vddd_src
++ vdda#branch vddd#branch xstage.yp xstage.yn xstage.xp xstage.xn
+* 20 ns start, 32 clocks settling, 64 fitted, one spare
+* a 0.2 ns step cap: 50 ps doubled the run time, 1 ns lost the step on some supply ramps
+tran 1n 990n 0 0.2n uic
+rusage time
+
+* power over the fitted window
+let power = -(vdda#branch * v(vdda_src) + vddd#branch * v(vddd_src))
+meas tran power_w avg power from=340n to=980n
+let power_mw = power_w * 1e3
+print power_mw
+
+* residue and loop-filter swing
+let residue = v(resp) - v(resn)
+let y = v(xstage.yp) - v(xstage.yn)
+let x = v(xstage.xp) - v(xstage.xn)
+meas tran residue_mean_v avg residue from=340n to=980n
+meas tran residue_max max residue from=340n to=980n
+meas tran residue_min min residue from=340n to=980n
+let y_abs = abs(y)
+let x_abs = abs(x)
+meas tran y_peak_v max y_abs from=340n to=980n
+meas tran x_peak_v max x_abs from=340n to=980n
+let residue_peak_v = max(abs(residue_max), abs(residue_min))
+print residue_peak_v
+
+wrdata function.dat v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
+echo simulated_us = 0.99
+.endc
+.end

@@ -1,0 +1,154 @@
+summer loop gain, eld step and power
+.include spice/summer.spice
+.option method=gear reltol=1e-4
+.param ramp = 0
+
+* supplies and references
+vdut vdda_dut 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 100n {vdd})
+vaux vdda 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 100n {vdd})
+vddd vddd 0 dc {vdd}
+vcmsrc vcmsrc 0 dc 0.6 pwl(0 {0.6*(1-ramp)} 100n 0.6)
+rcm vcmsrc vcm 50
+vcmota vcmotasrc 0 dc 0.6 ac 0 pwl(0 {0.6*(1-ramp)} 100n 0.6)
+rcmota vcmotasrc vcmota 50
+isum 0 ibias dc 16.67u pwl(0 {16.67u*(1-ramp)} 100n 16.67u)
+itr 0 ibtr dc 16.67u pwl(0 {16.67u*(1-ramp)} 100n 16.67u)
+isub 0 ibsub dc 16.67u pwl(0 {16.67u*(1-ramp)} 100n 16.67u)
+itsub 0 ibtsub dc 16.67u pwl(0 {16.67u*(1-ramp)} 100n 16.67u)
+
+* integrator output is a closed-loop ota, modelled as 50 ohm from vcm
+rxp vcm xp 50
+rxn vcm xn 50
+
+* loop under test, network copied from spice/summer.spice
+xota eldp eldn ap an vcmota ibias vdda_dut 0 ota_summer
+xrsp xp eldp 0 rppd w=2e-6 l=20.31e-6 m=1 b=0
+xrsn xn eldn 0 rppd w=2e-6 l=20.31e-6 m=1 b=0
+xrfp eldp bn 0 rppd w=2e-6 l=20.31e-6 m=1 b=0
+xrfn eldn bp 0 rppd w=2e-6 l=20.31e-6 m=1 b=0
+cwep eldp 0 30f
+cwen eldn 0 30f
+cwyp bp 0 80f
+cwyn bn 0 80f
+
+* eld dac output capacitance
+celdp eldp 0 0.3p
+celdn eldn 0 0.3p
+
+* break points, voltage and current injection per side
+vinjp bp ap dc 0 ac 0
+vinjn bn an dc 0 ac 0
+iinjp 0 ap dc 0 ac 0
+iinjn 0 an dc 0 ac 0
+
+* 15 comparator inputs at 20 fF, kickback left out
+ccompp bp 0 0.3p
+ccompn bn 0 0.3p
+
+* real lattice and subtractor, delay and gain codes at 16
+xlat bp bn latp latn sump sumn vcm 0 0 0 0 vddd 0 0 0 0 vddd vddd 0 lattice
+xsub latp latn sump sumn resp resn vcm ibsub vdda 0 subtractor
+cwlp latp 0 30f
+cwln latn 0 30f
+cresdacp sump 0 0.3p
+cresdacn sumn 0 0.3p
+
+* second stage input, 2k parallel 0.5p into a virtual ground at vcm
+rnextp resp vcm 2k
+rnextn resn vcm 2k
+cnextp resp 0 0.5p
+cnextn resn 0 0.5p
+
+* real summer for the eld step, same loads
+xsum txp txn teldp teldn typ tyn vcm ibtr vdda 0 summer
+rtxp vcm txp 50
+rtxn vcm txn 50
+ctep teldp 0 0.3p
+cten teldn 0 0.3p
+ctcp typ 0 0.3p
+ctcn tyn 0 0.3p
+xtlat typ tyn tlatp tlatn tsump tsumn vcm 0 0 0 0 vddd 0 0 0 0 vddd vddd 0 lattice
+xtsub tlatp tlatn tsump tsumn tresp tresn vcm ibtsub vdda 0 subtractor
+ctlp tlatp 0 30f
+ctln tlatn 0 30f
+ctrdp tsump 0 0.3p
+ctrdn tsumn 0 0.3p
+rtnextp tresp vcm 2k
+rtnextn tresn vcm 2k
+ctnextp tresp 0 0.5p
+ctnextn tresn 0 0.5p
+
+* eld step, half the full-scale range: 62.5 uA per side with 50 ps edges
+ieldp 0 teldp dc 0 pulse(0 62.5u 300n 50p 50p 1u 2u)
+ieldn 0 teldn dc 0 pulse(0 -62.5u 300n 50p 50p 1u 2u)
+
+.control
+set num_threads=1
+save all
+
+* differential loop, voltage injection
+alter @vinjp[acmag] = 1
+alter @vinjn[acmag] = 1
+alter @vinjn[acphase] = 180
+ac dec 40 10 20g
+let tv = -(v(ap) - v(an)) / (v(bp) - v(bn))
+let aol = (v(ap) - v(an)) / (v(eldp) - v(eldn))
+let aoldb = db(aol)
+meas ac gbw when aoldb=0 fall=1
+let gbw_mhz = gbw / 1e6
+print gbw_mhz
+let tvsave = tv
+
+* differential loop, current injection
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = 1
+alter @iinjn[acphase] = 180
+ac dec 40 10 20g
+let inet = -(i(vinjp) - i(vinjn))
+let iamp = inet - 2
+let ti = -iamp / inet
+let tv = ac1.tvsave
+let tdm = (tv * ti - 1) / (tv + ti + 2)
+let tdmdb = db(tdm)
+let tdmph = cph(tdm) * 180 / pi
+meas ac dm_ugf when tdmdb=0 fall=1
+meas ac dm_phase find tdmph when tdmdb=0 fall=1
+let pm_deg = 180 + dm_phase
+let loop_ugf_mhz = dm_ugf / 1e6
+print pm_deg loop_ugf_mhz
+
+* common-mode loop from the vcm pin, t = h / (1 - h)
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @vcmota[acmag] = 1
+ac dec 40 10 20g
+let hcm = (v(ap) + v(an)) / 2 / v(vcmota)
+let tcm = hcm / (1 - hcm)
+let tcmdb = db(tcm)
+let tcmph = cph(tcm) * 180 / pi
+meas ac cm_ugf when tcmdb=0 fall=1
+meas ac cm_phase find tcmph when tcmdb=0 fall=1
+let cm_pm_deg = 180 + cm_phase
+let cm_ugf_mhz = cm_ugf / 1e6
+print cm_pm_deg cm_ugf_mhz
+
+* start-up from the supply ramp, power, then the eld step at 300 ns
+alterparam ramp = 1
+reset
+tran 5p 340n 190n
+let pdut = -i(vdut) * v(vdda_dut)
+meas tran pavg avg pdut from=200n to=290n
+let power_mw = pavg * 1e3
+let outcm = (v(ap) + v(an)) / 2 - v(vcmota)
+meas tran cm_offset find outcm at=290n
+let cm_offset_mv = cm_offset * 1e3
+let ty = v(typ) - v(tyn)
+meas tran ybefore avg ty from=290n to=300n
+meas tran yat5 find ty at=305.025n
+meas tran yfinal avg ty from=330n to=340n
+let eld_settled_pct = 100 * (yat5 - ybefore) / (yfinal - ybefore)
+print power_mw cm_offset_mv eld_settled_pct
+.endc
+.end

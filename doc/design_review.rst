@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were
+given only the requirements and the plan. Each finding below is a failing case worked
+through by hand or with a behavioural loop model. A second review of the plan added
+cases R1 to R3. The last column names the bench or run that covers the case in this
+project, and says plainly where that bench does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A -2 dBFS tone at exactly fs/16 locks the first-order 4-bit loop into a period-16
+       pattern whose quantization error has a component at the tone of -25 to -40 dBFS,
+       as large as the trimmed leakage. Readings then depend on the window and on
+       1% of RC drift.
+     - blocks leakage, procedure and agreement rows
+     - Test tone at 127/2048 fs (6.201 MHz), 32 clocks settled, 256-clock fit.
+       Fit floor added to the leakage budget.
+     - ``trim`` bench prints ``leakage_floor_dbfs`` (the same fit six bins either side
+       of the tone) beside ``leakage_dbfs``. Sine-fit tests in ``tests/sinefit.test``.
+   * - 2
+     - Thresholds at odd multiples of 22.2 mV put every threshold half an LSB high and
+       give the residue about -0.3 V of DC, -0.53 V peak against the second stage's
+       +-0.5 V.
+     - blocks DR (overload)
+     - Thresholds (k - 8) x 44.4 mV for k = 1 to 15, taps at vcm +- (k - 8) x 22.2 mV.
+     - ``quantizer`` bench prints all 15 thresholds and ``th_error_max_mv``.
+       ``function`` bench prints ``residue_mean_v`` and ``residue_peak_v``.
+   * - 3
+     - With y a passive node the lattice's falling input impedance eats the ELD step.
+       Only 47 to 82% of it reaches the next sample, NTF1 misses 1 - z^-1 by 8 to 53% at
+       the band edge and noise leakage reaches -54 to -68 dBFS.
+     - blocks DR
+     - Active ELD summer (``ota_summer``) makes y stiff, with the ELD DAC into its
+       virtual ground.
+     - ``summer_loop`` bench prints ``eld_settled_pct`` and the summer phase margins.
+   * - 4
+     - Residue-path noise reaches the output at 1.5 times its value at y, shaped by
+       NTF1. With R_lat + R_L of 22 to 110 kOhm it adds 25 to 56 uV.
+     - blocks noise
+     - R_lat + R_L kept at 1.33 kOhm per side (limit 10 kOhm). The noise bench weights
+       the residue path.
+     - ``noise`` bench prints ``residue_path_uv`` with the other groups.
+   * - 5
+     - The main DAC's noise against R_in is fixed by I x R_in = 0.25 V per side. With
+       flicker at short L the total reaches 48 to 73 uV.
+     - costs the margin, blocks noise at short L
+     - R_in = 2.0 kOhm, C_int = 7.5 pF, DAC units and sinks at L = 4 um.
+     - ``noise`` bench at 85 C prints ``main_dac_uv`` and ``rin_uv``.
+   * - 6
+     - Fixed bias currents against rppd R_in move the full scale by -0.74/+0.82 dB over
+       corners, and the integrator RC moves the band-edge STF, so the decoded tone
+       misses +-0.5 dB.
+     - blocks function
+     - Unit currents are vref over an rppd replica of R_in (the bias V-to-I). The
+       function tone sits at 127/4096 fs.
+     - ``function`` row at every corner; ``bias_loop`` bench.
+   * - 7
+     - The loaded lattice has t_PD = tau (2 + alpha)/(1 + alpha), so 0.71 Ts gives
+       1.42 Ts only as alpha goes to 0, and the optimum left the delay bank at fast.
+     - costs the margin
+     - Delay code 16 placed on the optimum at typical, bank from 0.70 to 1.30 of it.
+     - ``trim`` bench prints the codes used. The codes found at each corner are printed
+       once the model runs the procedure (not built yet, listed in signoff/pending).
+   * - 8
+     - The subtractor OTA's finite gain scales both input currents, so it cancels in the
+       leakage but is an error of the quantization-noise path. At 50 dB DC gain IG misses
+       +-3%.
+     - blocks DR and IG
+     - Subtractor DC gain >= 60 dB at every corner. LMS calibration of the cancellation.
+     - ``subtractor_loop`` bench prints ``dc_gain_db``. ``trim`` bench prints ``ig_vv``.
+       The DR row needs the model (not built yet).
+   * - 9
+     - Cancellation coefficients indexed by the held delay code miss the code step,
+       rppd drift, latch delay and OTA gain, so DR falls to 73.4 to 74.0 dB.
+     - blocks DR with 8
+     - Background LMS calibration of the second-path coefficients with dly-indexed
+       starting values.
+     - DR row and logic bench, both needing the model and logic (not built yet).
+   * - 10
+     - A whole-stage transient costs minutes per simulated microsecond, so a transistor
+       trim search takes hours per corner.
+     - blocks the CI time limit
+     - One Tcl procedure everywhere. In CI it runs on the model, and the whole stage is
+       simulated once per corner and sample at the codes found.
+     - ``function`` bench prints ``cpu_s_per_us``. The README gives the CI wall time.
+   * - 11
+     - Read as: every configuration must include locked limits, which would bar a
+       kind-analog configuration for the drawn cells.
+     - not a fault
+     - None. The lock check fails only a configuration of kind block without locked
+       limits.
+     - The drawn residue path and its configuration are not built yet.
+   * - R1
+     - The background LMS has no reference of its own. With a -2 dBFS tone at 6.2 MHz
+       the regressor correlates with the leaked tone and the coefficients are pulled by
+       up to 70%, where 1.8% is allowed.
+     - blocks DR with a signal present
+     - To be built with the logic: a pseudo-random sequence injected at the comparator
+       thresholds with its own pin, the LMS correlated against it, and a DR run with a
+       -2 dBFS band-edge tone present.
+     - Not built yet (logic and model), listed in signoff/pending.
+   * - R2
+     - The ELD DAC switches on the falling clock edge, so clock duty moves the ELD step
+       in y that the lattice sees. Trimming at 40% duty and running at 60% adds
+       -25.6 dBFS of leakage.
+     - blocks leakage
+     - The clk pin carries a duty-cycle range in the datasheet, and the leakage
+       budget a duty term. A trim bench that trims at one end and measures at the other
+       is to be added with the model-driven trim.
+     - Not run yet, listed in signoff/pending.
+   * - R3
+     - Model and transistors are compared at the trimmed null, where both readings are
+       mostly quantization error with different sequences, so a correct model can miss
+       3 dB by chance.
+     - blocks model agreement
+     - The comparison replays the transistor run's q and y through the model's residue
+       path, so both fits hold the same quantization error, at both comparison points.
+     - Not built yet (model), listed in signoff/pending.

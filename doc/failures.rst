@@ -1,0 +1,147 @@
+Design failures
+===============
+
+Each entry is a failure met while the stage was designed, with its cause and the fix.
+Limits missed after three recorded attempts are listed with their best figure in
+signoff/pending until the whole specification is built.
+
+Bias
+----
+
+V-to-I device too weak
+   A 1 um / 4 um PMOS in the V-to-I converter carried only 7 uA with its gate at the
+   amplifier's lowest output, so the unit current sat at 42% of I_u and the loop gain
+   at -22 dB. The PMOS threshold of sg13_lv is near 0.5 V, higher than assumed. The
+   device became 7 um / 2 um.
+
+Amplifier out of range at fast
+   At fast (ff, 85 C, 1.26 V) the V-to-I gate needed 0.75 V, above the error
+   amplifier's output range, and the loop gain fell to 17.5 dB. The V-to-I device and
+   its copies were lengthened to 7 um / 4 um, so their larger vsg pulls the gate down,
+   and the amplifier pair was narrowed so its tail node sits higher. The loop gain is
+   now 24 to 31 dB over the corners with 83 to 85 degrees of phase margin.
+
+Amplifiers
+----------
+
+Integrator operating point in its loop bench
+   With C_int as the only feedback the bench loop had no DC path, and gmin and source
+   stepping failed. The loop bench puts 1 GOhm bench resistors across its copy of C_int
+   (pole near 16 Hz).
+
+Mirror ratios off with unequal finger widths
+   Diodes with 2 um fingers against copies with 12 um fingers left a 27 mV common-mode
+   offset and 0.7 mA of excess current, because the model's threshold depends on finger
+   width. Every mirror now uses equal fingers (2 um NMOS, 10 um PMOS) and the offset
+   fell to 2 to 15 mV.
+
+Integrator common-mode margin 36 degrees
+   A wide CMFB pair put the common-mode crossing near the sense and control-node poles.
+   100 fF across each sense resistor and a narrower pair (4 um / 0.5 um) gave 53 degrees
+   at typical.
+
+Integrator bandwidth at slow
+   At ss, -40 C and 1.14 V the cascode gate 0.3 V under vdda left the input pair with
+   55 mV of vds, and GBW fell to 239 MHz. A 12 kOhm cascode bias (0.2 V under vdda) gives
+   355 to 360 MHz at every corner.
+
+Summer common-mode loop 26 to 28 degrees
+   The 0.5 um first-stage loads put a pole near 300 MHz on the CMFB control node, just
+   above the 144 MHz crossing. Shortening the loads and diode to 0.25 um at the same
+   ratio moved it near 1 GHz, for 56 to 66 degrees. A fixed-bias part in the loads was
+   tried first and dropped, because it gave the summer a second stable state with its
+   outputs at 0 V.
+
+Subtractor DC gain 49 to 53 dB
+   The input pair sat in triode under a low cascode gate, and the 0.13 um second stage
+   and 0.5 um sinks loaded the 2 kOhm output as much as the load itself. A 15 kOhm
+   cascode bias, a 0.25 um second stage and 1 um sinks gave 60.5 to 62 dB.
+
+Subtractor bandwidth capped near 350 MHz
+   The output pole (gm2 over about 1.3 pF) set the crossing, so a smaller Miller
+   capacitor only cost common-mode margin. A shorter second stage (180 um / 0.16 um, a
+   fifth of the gate load on the first stage), PMOS cascodes on the first-stage loads to
+   win back the gain, a 10 kOhm cascode bias and a 0.12 pF Miller capacitor raised GBW to
+   600 to 730 MHz. The 1 GHz target of the plan is not reached within 3.5 mW with this
+   topology; it is not a limit of the specification.
+
+Subtractor output common mode 62 to 86 mV off
+   The CMFB diode ran at 0.64 V of vds while the cascoded loads ran at 0.25 V, and at
+   0.25 um that skewed the 1:3 mirror to 2.58. A cascode on the diode, a wider CMFB pair
+   that keeps its tail out of triode, and loads split between the CMFB control and a
+   fixed reference (which keeps the common-mode crossing at 166 MHz) brought the offset
+   to -7 to +4 mV with 54 to 58 degrees of common-mode margin.
+
+Quantizer and DACs
+------------------
+
+SR latch hysteresis
+   NAND gates on the StrongARM outputs loaded them with a state-dependent gate
+   capacitance, and comparator 8 needed 12 mV extra to flip. Inverters between the
+   StrongARM and a NOR latch brought it within 1 mV.
+
+Ladder step 21.75 mV
+   The mirror output's drain voltage differed from the diode's. Mirrors at 2 um length
+   and segments of 2.35 um give 22.18 to 22.22 mV.
+
+Clock buffer skew
+   The clkrb branch, one inverter shorter, ran 40 ps early. A smaller first inverter put
+   it within 9 ps of clkr at every corner.
+
+DAC sink ratio
+   A 7.5:1 NMOS ratio set by total width alone (one 37.5 um finger against one 5 um
+   finger) gave 181 uA instead of 125 uA. Diode and sinks now use identical 1 um fingers.
+
+Main DAC falling steps 160 ps late
+   Single-rail latches made mb one inverter later than m. Dual-rail latches with equal
+   output buffers brought the difference under 10 ps.
+
+Residue path and summer
+-----------------------
+
+Summer unable to drive the lattice
+   With R_lat = 405 ohm and 19 pF cross arms (alpha = 0.5, R_L + R_lat = 1.33 kOhm)
+   the lattice input fell to about 200 ohm per side at high frequency. The summer's
+   loop crossed at only 111 MHz with 28 degrees of common-mode margin, and 78.5% of an
+   ELD step reached the next sample. The residue path was scaled up four times in
+   impedance (R_lat 1.62 kOhm, R_L 3.97 kOhm with trim legs, R_f 72 kOhm, residue DAC
+   units at I_u/4) and the summer network two times (2.667 kOhm, ELD units at I_u/2).
+   The main DAC keeps I_u, so the input full scale and IG are unchanged.
+
+Lattice delay short of the DAC path
+   At delay code 16 the loaded lattice gave t_PD = 14.1 ns, against about 15.3 ns
+   (1.5 Ts for the NRZ hold plus latch delay). The unit capacitor was enlarged by
+   8.5%, which put code 16 at 15.3 ns.
+
+Subtractor netlist missing its amplifier
+   xschem could not find ota_subtractor.sym, and the subtractor netlist came out
+   without its amplifier, flagged only by a comment. The Makefile now adds xschem/ to
+   the symbol search path, and every netlist is remade when any sheet changes, because
+   a hierarchical leaf embeds its children.
+
+Inter-stage gain 4.5% low
+   The first residue-path run gave IG = 8.59 at typical. The unit current sits 1.8% low
+   (the bias amplifier's finite gain and the replica's heads) and the subtractor's finite
+   gain takes about 1.5%. R_f was raised from 72 to 75.4 kOhm (C_f 0.211 pF for the same
+   pole), which gave 9.04 at typical, 8.84 at slow and 9.07 at fast.
+
+Whole stage
+-----------
+
+Operating point of the whole stage
+   Once the summer and subtractor amplifiers were resized, gmin and source stepping
+   failed and the transient operating point stopped on a time step. The whole-stage
+   benches now ramp the supplies, references and codes over 20 ns and start from all
+   nodes at zero (uic), as the part does. The residue-path run got the same ramp.
+
+Time step in a residue-path mismatch sample
+   One mismatch sample at slow stopped with a time step too small on the vcm node. A
+   20 pF decoupling capacitor on vcm, as on the other benches, did not cure it. The
+   command benches now rerun such a deck once with reltol = 1e-4, and print how many
+   reruns they needed.
+
+Whole-stage transient too slow
+   The first whole-stage run took 41 minutes of CPU per simulated microsecond with
+   reltol = 1e-4. At reltol = 1e-3 (gear) a 100 ns window took 126 s instead of 293 s.
+   The tighter tolerance only changes which comparator decisions a chaotic loop takes,
+   not its statistics, so the benches run at 1e-3.
