@@ -47,7 +47,8 @@ xstage vdda vddd 0 inp inn vcm vref clk dly0 dly1 dly2 dly3 dly4
 + gain0 gain1 gain2 gain3 gain4
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 resp resn stage
 
-.option method=gear reltol=1e-3
+* the supply ramp at slow loses its time step at the looser tolerance
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save vcm resp resn xstage.xp xstage.xn xstage.yp xstage.yn xstage.xbias.sense
@@ -82,6 +83,9 @@ if bad[length(bad) - 1] > 0
   let settle_ns = 1e6
 end
 print settle_ns
+* drift of the bias over the last 100 ns, which says how final its end value is
+let bias_drift_pct = abs(bias[length(bias) - 1] / bias[length(bias) - 101] - 1) * 100
+print bias_drift_pct
 let final_cm_int_mv = cm_int[length(cm_int) - 1] * 1e3
 let final_cm_sub_mv = cm_sub[length(cm_sub) - 1] * 1e3
 print final_cm_int_mv final_cm_sub_mv

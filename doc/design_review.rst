@@ -46,8 +46,8 @@ project, and says plainly where that bench does not exist yet.
      - Residue-path noise reaches the output at 1.5 times its value at y, shaped by
        NTF1. With R_lat + R_L of 22 to 110 kOhm it adds 25 to 56 uV.
      - blocks noise
-     - R_lat + R_L kept at 1.33 kOhm per side (limit 10 kOhm). The noise bench weights
-       the residue path.
+     - R_lat + R_L is 5.3 kOhm per side (limit 10 kOhm). The noise bench weights the
+       residue path.
      - ``noise`` bench prints ``residue_path_uv`` with the other groups.
    * - 5
      - The main DAC's noise against R_in is fixed by I x R_in = 0.25 V per side. With
