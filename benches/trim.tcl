@@ -115,6 +115,13 @@ lassign [spicerun::run_tolerant $dir/residue_gain.sp ig_vv] gain_values retries
 puts "ig_vv = [format %.4f [dict get $gain_values ig_vv]]"
 puts "ig_retries = $retries"
 
+# Mismatch samples stop here. Their leakage row wants codes found on each sample by the
+# tester procedure, which runs on the model (not built yet), and a whole-stage run costs
+# about 80 CPU minutes, so the samples give the inter-stage gain alone for now.
+if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+    exit 0
+}
+
 # whole stage, band-edge tone
 set stop [expr {$tstart + ($settle + $count + 1) * $ts}]
 spicerun::write $dir/stage_trim.sp "whole stage at the band-edge tone

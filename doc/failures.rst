@@ -92,6 +92,16 @@ DAC sink ratio
    A 7.5:1 NMOS ratio set by total width alone (one 37.5 um finger against one 5 um
    finger) gave 181 uA instead of 125 uA. Diode and sinks now use identical 1 um fingers.
 
+Quantizer thresholds 14% wide (open)
+   The outer thresholds come out at +-357 mV against +-311 mV, so the quantizer gain is
+   about 1.31 instead of 1.5. When the clock rises, the input devices pull charge off y
+   and the ladder taps by different amounts, and the taps recover more slowly, so their
+   common level sits about 8 mV above y's at the decision. The input devices run with
+   0.15 V of overdrive, so that common-level gap becomes a gain error. Clocked dummy
+   devices did not help. A preamplifier or source follower in front of the StrongARM, or
+   a stiffer ladder, is the next step. Until then k_PD (1.5) misses the real quantizer
+   gain by more than the +-10% of the gain bank.
+
 Main DAC falling steps 160 ps late
    Single-rail latches made mb one inverter later than m. Dual-rail latches with equal
    output buffers brought the difference under 10 ps.
@@ -142,6 +152,25 @@ Time step in a residue-path mismatch sample
 
 Whole-stage transient too slow
    The first whole-stage run took 41 minutes of CPU per simulated microsecond with
-   reltol = 1e-4. At reltol = 1e-3 (gear) a 100 ns window took 126 s instead of 293 s.
-   The tighter tolerance only changes which comparator decisions a chaotic loop takes,
-   not its statistics, so the benches run at 1e-3.
+   reltol = 1e-4 and a 50 ps step cap. At reltol = 1e-3 (gear) a 100 ns window took
+   126 s instead of 293 s, and with the step left to the truncation error (1 ns cap) 70 s.
+   The looser tolerance only changes which comparator decisions a chaotic loop takes,
+   not its statistics. The 1 ns cap lost the time step on some supply ramps (node vdda),
+   so the whole-stage benches cap the step at 0.2 ns. A whole-stage microsecond still
+   costs about 1,600 CPU seconds with the final amplifiers, which is why the CI run is
+   far longer than planned. The retimers (34 transistors each, 510 in all) are the first
+   place to save devices.
+
+Noise bench operating point
+   The stage frozen with the clock stopped has bistable latches and an integrator with
+   no DC path. .nodeset did not survive the failed operating point (every comparator
+   came out at one and the integrator at its rail), and a second .noise in the same deck
+   lost its operating point altogether. The latches are now held by noiseless pulls that
+   agree with their nodes, a noiseless 100 kOhm across each integrating capacitor holds
+   the integrator, and each noise path runs in a deck of its own. The bench fails when
+   the frozen code is not eight ones or the integrator sits more than 100 mV off.
+
+Start-up at slow
+   The start-up transient at slow lost its time step on node vdda near the end of the
+   100 ns supply ramp at reltol = 1e-3, with both a 1 ns and a 0.2 ns step cap. The
+   start-up bench runs at reltol = 1e-4.

@@ -31,7 +31,40 @@ sine fit and tester procedure are Tcl in `tcl/`.
 Results
 -------
 
-RESULTS-TABLE
+Every figure below comes from a transistor-level simulation of the schematic netlists in
+ngspice (no layout is drawn yet), run with `signoff sim signoff/stage.toml BENCH --corner
+CORNER` at commit 5977273, except where a row names the CI run. Corners are tt (1.2 V,
+27 C), slow (ss, 1.14 V, -40 C, worst-case R and C) and fast (ff, 1.26 V, 85 C,
+best-case R and C). The noise row is judged at 85 C at every corner.
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| function_typical, function: decoded tone error at 127/4096 fs, whole stage | +-0.5 dB | 0.339 | 0.208 | 0.417 | met |
+| power, whole stage, both supplies | 17 mW | 8.49 | | | met |
+| inter_stage_gain, residue path at 1 MHz | 8.73 to 9.27 V/V | 9.04 | 8.84 | 9.06 | met |
+| inter_stage_gain_mismatch, 3 samples at tt | 8.73 to 9.27 V/V | 8.92 to 9.23 | | | met |
+| integrator_phase_margin | 50 deg | 76.2 | 79.1 | 74.1 | met |
+| integrator_cm_phase_margin | 45 deg | 51.4 | 61.5 | 46.4 | met |
+| summer_phase_margin | 45 deg | 53.1 | 54.6 | 53.7 | met |
+| summer_cm_phase_margin | 45 deg | 59.7 | 65.7 | 56.5 | met |
+| subtractor_phase_margin | 45 deg | 72.1 | 72.3 | 73.0 | met |
+| subtractor_cm_phase_margin | 45 deg | 55.8 | 58.1 | 53.9 | met |
+| bias_phase_margin | 45 deg | 84.9 | 84.1 | 86.1 | met |
+| startup, settling after a supply ramp | 1000 ns | 591 | CI-STARTUP-SLOW | 591 | CI-STARTUP-STATUS |
+| noise, input-referred, .noise estimate at 85 C | 55 uVrms | CI-NOISE-TT | CI-NOISE-SLOW | CI-NOISE-FAST | CI-NOISE-STATUS |
+| leakage, codes held at 16 and 16 (untrimmed) | -28 dBFS | CI-LEAK-TT | CI-LEAK-SLOW | CI-LEAK-FAST | pending |
+| model_agreement, procedure_*, dynamic_range | | | | | not built (model) |
+| logic_bench, logic_reset, flow_* | | | | | not built (logic) |
+
+Other figures of the same runs: the subtractor amplifier's DC gain is 63.5, 64.0 and
+60.7 dB (tt, slow, fast) and its unity-gain bandwidth 650 to 730 MHz, under the 1 GHz of
+the plan. The residue carries 17 mV of mean and 1.13 V of peak at tt with the codes at 16,
+its staircase images included. A whole-stage transient costs 1,600 to 1,710 CPU seconds
+per simulated microsecond (function bench, with 13 simulations sharing the 8 cores).
+CI-WALL
+
+The signoff/pending file lists every row not met and every part of the specification not
+built yet, with its reason.
 
 Running it
 ----------
