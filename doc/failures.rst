@@ -146,9 +146,9 @@ Operating point of the whole stage
 
 Time step in a residue-path mismatch sample
    One mismatch sample at slow stopped with a time step too small on the vcm node. A
-   20 pF decoupling capacitor on vcm, as on the other benches, did not cure it. The
-   command benches now rerun such a deck once with reltol = 1e-4, and print how many
-   reruns they needed.
+   20 pF decoupling capacitor on vcm, as on the other benches, did not cure it. It is
+   covered by the rerun described under the cold supply ramp, and the trim bench prints
+   how many reruns it needed.
 
 Whole-stage transient too slow
    The first whole-stage run took 41 minutes of CPU per simulated microsecond with
@@ -170,7 +170,11 @@ Noise bench operating point
    the integrator, and each noise path runs in a deck of its own. The bench fails when
    the frozen code is not eight ones or the integrator sits more than 100 mV off.
 
-Start-up at slow
-   The start-up transient at slow lost its time step on node vdda near the end of the
-   100 ns supply ramp at reltol = 1e-3, with both a 1 ns and a 0.2 ns step cap. The
-   start-up bench runs at reltol = 1e-4.
+Time step lost on the cold supply ramp
+   At slow (-40 C) the whole stage lost its time step on node vdda near the top of the
+   supply ramp (17.7 ns into a 20 ns ramp, 96 ns into a 100 ns one), at a 1 ns and a
+   0.2 ns step cap alike. A later clock start, tighter abstol and chgtol, a larger gmin
+   and a 60 ns ramp did not help, and reltol = 1e-4 got through at 2.3 times the run
+   time. 1 GOhm from every node to ground (rshunt) got through at full speed, so the
+   start-up bench carries it, and the command benches rerun a deck that lost its step
+   once with it added.

@@ -99,9 +99,9 @@ proc spicerun::run {deck expected} {
     return $values
 }
 
-# Runs a deck and, when ngspice gave up on a time step, runs it once more with the tighter
-# tolerance that gear integration needs on such steps. Returns the values and the number
-# of retries.
+# Runs a deck and, when ngspice gave up on a time step, runs it once more with 1 GOhm from
+# every node to ground (rshunt), which carried the whole stage through the cold supply
+# ramp where it lost the step. Returns the values and the number of reruns.
 proc spicerun::run_tolerant {deck expected} {
     if {![catch {run $deck $expected} values]} {
         return [list $values 0]
@@ -111,7 +111,7 @@ proc spicerun::run_tolerant {deck expected} {
         error $values
     }
     set text [slurp $deck]
-    if {![regsub {reltol=1e-3} $text {reltol=1e-4} text]} {
+    if {![regsub {(\.option [^\n]*reltol=\S+)} $text {\1 rshunt=1e9} text]} {
         error $values
     }
     set retry [file rootname $deck]_retry.sp
