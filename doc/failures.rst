@@ -129,6 +129,17 @@ Subtractor netlist missing its amplifier
    the symbol search path, and every netlist is remade when any sheet changes, because
    a hierarchical leaf embeds its children.
 
+Residue clipping (open)
+   With the codes at 16 and 16 the residue of the band-edge tone reads -10.6 dBFS at tt
+   and -10.2 dBFS at fast, and the same fit six bins off the tone reads -20.6 dBFS, so
+   the residue is not a tone but a large broadband signal. It peaks near 1.1 V
+   differential (function bench), which is the subtractor's output range. The lattice
+   carries y, and y holds the ELD DAC's step (k_e times each change of v, half a clock
+   before d moves), so each step reaches the residue at 13.5 V/V with no step of d to
+   cancel it for half a clock. A quantizer gain 13% under k_PD adds to it. The residue
+   path needs a smaller swing before any trim can be judged: the ELD term taken out of
+   the lattice path, or a lower subtractor pole.
+
 Inter-stage gain 4.5% low
    The first residue-path run gave IG = 8.59 at typical. The unit current sits 1.8% low
    (the bias amplifier's finite gain and the replica's heads) and the subtractor's finite
@@ -175,6 +186,13 @@ Time step lost on the cold supply ramp
    supply ramp (17.7 ns into a 20 ns ramp, 96 ns into a 100 ns one), at a 1 ns and a
    0.2 ns step cap alike. A later clock start, tighter abstol and chgtol, a larger gmin
    and a 60 ns ramp did not help, and reltol = 1e-4 got through at 2.3 times the run
-   time. 1 GOhm from every node to ground (rshunt) got through at full speed, so the
-   start-up bench carries it, and the command benches rerun a deck that lost its step
-   once with it added.
+   time. 1 GOhm from every node to ground (rshunt) got the trim bench through at full
+   speed, so the command benches rerun a deck that lost its step once with it added.
+   The start-up bench carries rshunt from the start, and in the CI run it still lost
+   the step at tt, 67 ns into its 100 ns ramp, while slow and fast got through. Open.
+
+Noise bench operating point at tt (open)
+   In the CI run the frozen stage found its operating point for the explicit op at tt,
+   and then lost it in the op that .noise repeats (the transient operating point ran
+   out of time step). Each op of the frozen stage takes about 14 CPU minutes, so the two
+   decks with two ops each also come close to the bench's 60 minutes.

@@ -33,7 +33,9 @@ Results
 
 Every figure below comes from a transistor-level simulation of the schematic netlists in
 ngspice (no layout is drawn yet), run with `signoff sim signoff/stage.toml BENCH --corner
-CORNER` at commit 5977273, except where a row names the CI run. Corners are tt (1.2 V,
+CORNER` at commit 5977273, except where a row names the CI run, which is `.ci/run` on a
+clean clone of commit 145edc8 with an empty HOME. The function figures of both agree to
+the last digit. Corners are tt (1.2 V,
 27 C), slow (ss, 1.14 V, -40 C, worst-case R and C) and fast (ff, 1.26 V, 85 C,
 best-case R and C). The noise row is judged at 85 C at every corner.
 
@@ -50,17 +52,21 @@ best-case R and C). The noise row is judged at 85 C at every corner.
 | subtractor_phase_margin | 45 deg | 72.1 | 72.3 | 73.0 | met |
 | subtractor_cm_phase_margin | 45 deg | 55.8 | 58.1 | 53.9 | met |
 | bias_phase_margin | 45 deg | 84.9 | 84.1 | 86.1 | met |
-| startup, settling after a supply ramp | 1000 ns | 591 | CI-STARTUP-SLOW | 591 | CI-STARTUP-STATUS |
-| noise, input-referred, .noise estimate at 85 C | 55 uVrms | CI-NOISE-TT | CI-NOISE-SLOW | CI-NOISE-FAST | CI-NOISE-STATUS |
-| leakage, codes held at 16 and 16 (untrimmed) | -28 dBFS | CI-LEAK-TT | CI-LEAK-SLOW | CI-LEAK-FAST | pending |
+| startup, settling after a supply ramp (CI run) | 1000 ns | no figure | 391 | 591 | pending |
+| noise, input-referred, .noise estimate at 85 C (CI run) | 55 uVrms | no figure | CI-NOISE-SLOW | 58.6 | pending |
+| leakage, codes held at 16 and 16, untrimmed (CI run) | -28 dBFS | -10.6 | CI-LEAK-SLOW | -10.2 | pending |
 | model_agreement, procedure_*, dynamic_range | | | | | not built (model) |
 | logic_bench, logic_reset, flow_* | | | | | not built (logic) |
 
 Other figures of the same runs: the subtractor amplifier's DC gain is 63.5, 64.0 and
 60.7 dB (tt, slow, fast) and its unity-gain bandwidth 650 to 730 MHz, under the 1 GHz of
 the plan. The residue carries 17 mV of mean and 1.13 V of peak at tt with the codes at 16,
-its staircase images included. A whole-stage transient costs 1,600 to 1,710 CPU seconds
-per simulated microsecond (function bench, with 13 simulations sharing the 8 cores).
+its staircase images included. A whole-stage transient costs 900 to 990 CPU seconds per
+simulated microsecond in the CI run (function bench, eight simulations on eight cores).
+At tt the start-up transient lost its time step during the supply ramp and the frozen
+stage of the noise bench lost its operating point, so neither gave a figure there. At
+fast the noise splits into R_in 21.1, integrator OTA 30.4, main DAC 36.1, ELD DAC,
+summer and bias 10.5, and residue path 25.7 uV.
 CI-WALL
 
 The signoff/pending file lists every row not met and every part of the specification not
