@@ -35,9 +35,8 @@ Every figure below comes from a transistor-level simulation of the schematic net
 ngspice (no layout is drawn yet), run with `signoff sim signoff/stage.toml BENCH --corner
 CORNER` at commit 5977273, except where a row names the CI run, which is `.ci/run` on a
 clean clone of commit 145edc8 with an empty HOME. The function figures of both agree to
-the last digit. Corners are tt (1.2 V,
-27 C), slow (ss, 1.14 V, -40 C, worst-case R and C) and fast (ff, 1.26 V, 85 C,
-best-case R and C). The noise row is judged at 85 C at every corner.
+the last digit. Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case R and
+C) and fast (ff, 1.26 V, 85 C, best-case R and C). The noise row is judged at 85 C at every corner.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -53,8 +52,8 @@ best-case R and C). The noise row is judged at 85 C at every corner.
 | subtractor_cm_phase_margin | 45 deg | 55.8 | 58.1 | 53.9 | met |
 | bias_phase_margin | 45 deg | 84.9 | 84.1 | 86.1 | met |
 | startup, settling after a supply ramp (CI run) | 1000 ns | no figure | 391 | 591 | pending |
-| noise, input-referred, .noise estimate at 85 C (CI run) | 55 uVrms | no figure | CI-NOISE-SLOW | 58.6 | pending |
-| leakage, codes held at 16 and 16, untrimmed (CI run) | -28 dBFS | -10.6 | CI-LEAK-SLOW | -10.2 | pending |
+| noise, input-referred, .noise estimate at 85 C (CI run) | 55 uVrms | no figure | no figure | 58.6 | pending |
+| leakage, codes held at 16 and 16, untrimmed (CI run) | -28 dBFS | -10.6 | -11.4 | -10.2 | pending |
 | model_agreement, procedure_*, dynamic_range | | | | | not built (model) |
 | logic_bench, logic_reset, flow_* | | | | | not built (logic) |
 
@@ -63,11 +62,14 @@ Other figures of the same runs: the subtractor amplifier's DC gain is 63.5, 64.0
 the plan. The residue carries 17 mV of mean and 1.13 V of peak at tt with the codes at 16,
 its staircase images included. A whole-stage transient costs 900 to 990 CPU seconds per
 simulated microsecond in the CI run (function bench, eight simulations on eight cores).
-At tt the start-up transient lost its time step during the supply ramp and the frozen
-stage of the noise bench lost its operating point, so neither gave a figure there. At
-fast the noise splits into R_in 21.1, integrator OTA 30.4, main DAC 36.1, ELD DAC,
-summer and bias 10.5, and residue path 25.7 uV.
-CI-WALL
+At tt the start-up transient lost its time step during the supply ramp, and at tt and
+slow the frozen stage of the noise bench lost its operating point, so those runs gave no
+figure. At fast the noise splits into R_in 21.1, integrator OTA 30.4, main DAC 36.1, ELD
+DAC, summer and bias 10.5, and residue path 25.7 uV.
+
+The CI run's sign-off took 3,208 s for its simulations and 40 s for the planted fault,
+about 55 minutes in all on 8 cores. It ended SIGNOFF FAIL only because the noise and
+start-up rows were not yet on signoff/pending; both are listed now.
 
 The signoff/pending file lists every row not met and every part of the specification not
 built yet, with its reason.
