@@ -47,7 +47,8 @@ xstage vdda vddd 0 inp inn vcm vref clk dly0 dly1 dly2 dly3 dly4
 + gain0 gain1 gain2 gain3 gain4
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 resp resn stage
 
-* 1 GOhm from every node to ground carries the cold supply ramp, where the step was lost
+* 1 GOhm from every node to ground got slow through its supply ramp; tt still loses its
+* time step 67 ns into the ramp, which is listed as open
 .option method=gear reltol=1e-3 rshunt=1e9
 .control
 set num_threads=1

@@ -3,7 +3,11 @@ Design failures
 
 Each entry is a failure met while the stage was designed, with its cause and the fix.
 Limits missed after three recorded attempts are listed with their best figure in
-signoff/pending until the whole specification is built.
+signoff/pending until the whole specification is built. Every figure here comes from a
+simulation of the schematic netlists, not of an extracted layout. Figures marked "CI
+run" come from `.ci/run` on a clean clone of commit 145edc8. The others come from
+`signoff sim` runs of the block's own bench made while the failure was being fixed, and
+those runs are not kept.
 
 Bias
 ----
