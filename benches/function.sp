@@ -2,7 +2,9 @@ pigeon-residue whole stage, -2 dBFS tone at 127/4096 fs
 .include spice/integrator.spice
 .include spice/summer.spice
 .include spice/quantizer.spice
+.include spice/retime.spice
 .include spice/dac.spice
+.include spice/resdac.spice
 .include spice/stage.spice
 
 .include benches/stage_fixture.spice

@@ -42,7 +42,7 @@ for {set k 1} {$k <= 15} {incr k} {
 spicerun::write $dir/residue_gain.sp "residue path gain at 1 MHz
 .include $header
 .include $netlist
-[levels {dac}]
+[levels {retime dac resdac}]
 * supplies and references ramp up, so no operating point of the latches is needed
 vdda vdda 0 pwl(0 0 20n {vdd})
 vddd vddd 0 pwl(0 0 20n {vddd})
@@ -89,10 +89,21 @@ vsum ibn_sum 0 0.5
 vlad ibn_lad 0 0.5
 vplad vdda ibp_lad 0.55
 xclock clk clkc clkr clkrb vddd 0 clkbuf
-xdac c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 clkr clkrb
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
-+ mainp mainn eldp eldn sump sumn ibp_main ibp_eld ibp_res ibn_main ibn_eld ibn_res
-+ vdda vddd 0 dac
+xretime c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
++ cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 cb15 clkr clkrb
++ e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15
++ eb1 eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13 eb14 eb15
++ m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
++ mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 vddd 0 retime
+xdac m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
++ mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15
++ e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15
++ eb1 eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13 eb14 eb15
++ mainp mainn eldp eldn ibp_main ibp_eld ibn_main ibn_eld vdda vddd 0 dac
+xresdac m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
++ mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15
++ sump sumn ibp_res ibn_res vdda vddd 0 resdac
 xlattice yp yn latp latn sump sumn vcm dly0 dly1 dly2 dly3 dly4
 + gain0 gain1 gain2 gain3 gain4 vddd 0 lattice
 xsub latp latn sump sumn resp resn vcm ibn_sub vdda 0 subtractor
@@ -127,7 +138,7 @@ set stop [expr {$tstart + ($settle + $count + 1) * $ts}]
 spicerun::write $dir/stage_trim.sp "whole stage at the band-edge tone
 .include $header
 .include $netlist
-[levels {integrator summer quantizer dac stage}].include $root/benches/stage_fixture.spice
+[levels {integrator summer quantizer retime dac resdac stage}].include $root/benches/stage_fixture.spice
 .param ts=$ts tstart=$tstart clocked=1 ramped=1 udc=0 dlycode=$dly gaincode=$gain
 .param ftone=[expr {$cycles / $ts}] amplitude={0.5*10**(-2/20)/2}
 .option method=gear reltol=1e-3
