@@ -3,7 +3,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist test stage check clean
+.PHONY: all setup netlist test stage check trim clean
 all: netlist
 
 setup:
@@ -34,6 +34,11 @@ check: netlist test
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# trim codes of each process corner and mismatch sample, found by replay on transistors;
+# the table is committed and the trim bench refuses codes found on other netlists
+trim: netlist
+	tclsh benches/trim_table.tcl
 
 clean:
 	rm -rf build

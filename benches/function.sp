@@ -2,7 +2,6 @@ pigeon-residue whole stage, -2 dBFS tone at 127/4096 fs
 .include spice/integrator.spice
 .include spice/summer.spice
 .include spice/quantizer.spice
-.include spice/retime.spice
 .include spice/dac.spice
 .include spice/resdac.spice
 .include spice/stage.spice
@@ -18,8 +17,8 @@ set num_threads=1
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 resp resn vdda_src vddd_src
 + vdda#branch vddd#branch xstage.yp xstage.yn xstage.xp xstage.xn
 * 20 ns start, 32 clocks settling, 64 fitted, one spare
-* a 0.2 ns step cap: 50 ps doubled the run time, 1 ns lost the step on some supply ramps
-tran 1n 990n 0 0.2n uic
+* a 0.5 ns step cap: 0.2 ns cost 19% more CPU and gave the same codes, 2 ns moved them
+tran 1n 990n 0 0.5n uic
 rusage time
 
 * power over the fitted window
@@ -42,6 +41,7 @@ meas tran x_peak_v max x_abs from=340n to=980n
 let residue_peak_v = max(abs(residue_max), abs(residue_min))
 print residue_peak_v
 
+wrdata function_y.dat v(xstage.yp,xstage.yn)
 wrdata function.dat v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 echo simulated_us = 0.99
 .endc

@@ -34,8 +34,20 @@ foreach n $levels {
 }
 
 set fit [sinefit::fit $decoded $cycles $count]
+
+# quantizer gain in the loop: the level decided at a rising edge against y at that edge.
+# The level read half a clock after edge k was decided at edge k - 1; the comparators
+# sample about 0.15 ns after the source edge, behind the clock buffer.
+set edges {}
+foreach t $times {
+    lappend edges [expr {$t - 1.5 * $ts + 0.15e-9}]
+}
+set ys [sinefit::sample_at [sinefit::read_columns $dir/function_y.dat 2] 1 $edges]
+set gain [sinefit::line $ys $decoded]
 puts "tone_error_db = [format %.4f [expr {20 * log10([dict get $fit amplitude] / $applied)}]]"
 puts "decoded_offset_v = [format %.5f [dict get $fit offset]]"
+puts "kq = [format %.4f [dict get $gain slope]]"
+puts "kq_error = [format %.4f [dict get $gain slope_error]]"
 
 # simulator cost
 set log [open $dir/run.log r]

@@ -2,7 +2,6 @@ pigeon-residue start-up from a supply ramp, clock running
 .include spice/integrator.spice
 .include spice/summer.spice
 .include spice/quantizer.spice
-.include spice/retime.spice
 .include spice/dac.spice
 .include spice/resdac.spice
 .include spice/stage.spice

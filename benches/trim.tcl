@@ -1,21 +1,13 @@
-# Residue after trim on the whole stage, and the inter-stage gain of the residue path.
-# Until the model finds the codes, the stage is measured at delay and gain codes 16.
+# Inter-stage gain of the residue path, and the residue of the whole stage at the codes that
+# make trim found for this corner or sample on transistors.
 
-source [file join [file dirname [info script]] .. tcl spicerun.tcl]
-source [file join [file dirname [info script]] .. tcl sinefit.tcl]
+source [file join [file dirname [info script]] .. tcl replay.tcl]
+source [file join [file dirname [info script]] .. tcl trimtable.tcl]
 
 set root [pwd]
 set dir [spicerun::env SIGNOFF_DIR]
 set header [spicerun::env SIGNOFF_HEADER]
 set netlist [spicerun::env SIGNOFF_NETLIST]
-
-set ts 10e-9
-set tstart 20e-9
-set settle 32
-set count 256
-set cycles [expr {127.0 / 2048}]
-set dly 16
-set gain 16
 
 proc levels {names} {
     global root
@@ -32,17 +24,18 @@ proc levels {names} {
 set ones {}
 for {set k 1} {$k <= 15} {incr k} {
     if {$k < 8} {
-        lappend ones "vc$k c$k 0 pwl(0 0 20n {vddd})"
+        lappend ones "vc$k c$k 0 pwl(0 0 20n {vddd})\nvcb$k cb$k 0 0"
     } elseif {$k == 8} {
         lappend ones "vc$k c${k}_src 0 pulse(0 {vddd} 100n 100p 100p 500n 1u)\nrc$k c${k}_src c$k 100"
+        lappend ones "vcb$k cb${k}_src 0 pulse({vddd} 0 100n 100p 100p 500n 1u)\nrcb$k cb${k}_src cb$k 100"
     } else {
-        lappend ones "vc$k c$k 0 0"
+        lappend ones "vc$k c$k 0 0\nvcb$k cb$k 0 pwl(0 0 20n {vddd})"
     }
 }
 spicerun::write $dir/residue_gain.sp "residue path gain at 1 MHz
 .include $header
 .include $netlist
-[levels {retime dac resdac}]
+[levels {dac resdac}]
 * supplies and references ramp up, so no operating point of the latches is needed
 vdda vdda 0 pwl(0 0 20n {vdd})
 vddd vddd 0 pwl(0 0 20n {vddd})
@@ -89,13 +82,21 @@ vsum ibn_sum 0 0.5
 vlad ibn_lad 0 0.5
 vplad vdda ibp_lad 0.55
 xclock clk clkc clkr clkrb vddd 0 clkbuf
-xretime c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
-+ cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 cb15 clkr clkrb
-+ e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15
-+ eb1 eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13 eb14 eb15
-+ m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
-+ mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 vddd 0 retime
+xrt1 c1 cb1 clkr clkrb e1 eb1 m1 mb1 vddd 0 retimer
+xrt2 c2 cb2 clkr clkrb e2 eb2 m2 mb2 vddd 0 retimer
+xrt3 c3 cb3 clkr clkrb e3 eb3 m3 mb3 vddd 0 retimer
+xrt4 c4 cb4 clkr clkrb e4 eb4 m4 mb4 vddd 0 retimer
+xrt5 c5 cb5 clkr clkrb e5 eb5 m5 mb5 vddd 0 retimer
+xrt6 c6 cb6 clkr clkrb e6 eb6 m6 mb6 vddd 0 retimer
+xrt7 c7 cb7 clkr clkrb e7 eb7 m7 mb7 vddd 0 retimer
+xrt8 c8 cb8 clkr clkrb e8 eb8 m8 mb8 vddd 0 retimer
+xrt9 c9 cb9 clkr clkrb e9 eb9 m9 mb9 vddd 0 retimer
+xrt10 c10 cb10 clkr clkrb e10 eb10 m10 mb10 vddd 0 retimer
+xrt11 c11 cb11 clkr clkrb e11 eb11 m11 mb11 vddd 0 retimer
+xrt12 c12 cb12 clkr clkrb e12 eb12 m12 mb12 vddd 0 retimer
+xrt13 c13 cb13 clkr clkrb e13 eb13 m13 mb13 vddd 0 retimer
+xrt14 c14 cb14 clkr clkrb e14 eb14 m14 mb14 vddd 0 retimer
+xrt15 c15 cb15 clkr clkrb e15 eb15 m15 mb15 vddd 0 retimer
 xdac m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
 + mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15
 + e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15
@@ -126,57 +127,40 @@ lassign [spicerun::run_tolerant $dir/residue_gain.sp ig_vv] gain_values retries
 puts "ig_vv = [format %.4f [dict get $gain_values ig_vv]]"
 puts "ig_retries = $retries"
 
-# Mismatch samples stop here. Their leakage row wants codes found on each sample by the
-# tester procedure, which runs on the model (not built yet), and a whole-stage run costs
-# about 80 CPU minutes, so the samples give the inter-stage gain alone for now.
-if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+# whole stage at the codes found for this corner or sample
+set corner [spicerun::env SIGNOFF_CORNER]
+set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : "none"}]
+# Without codes found on these very netlists the leakage is not measured: the bench says
+# why and prints no leakage figure, so the leakage rows fail while ig_vv still stands.
+if {[catch {trimtable::lookup [trimtable::read $root/benches/trim_codes.tsv] $corner $seed \
+        [replay::checksum $netlist $corner $seed]} codes]} {
+    puts "no trim codes: $codes"
     exit 0
 }
+set dly [dict get $codes dly]
+set gain [dict get $codes gain]
 
-# whole stage, band-edge tone
-set stop [expr {$tstart + ($settle + $count + 1) * $ts}]
-spicerun::write $dir/stage_trim.sp "whole stage at the band-edge tone
-.include $header
-.include $netlist
-[levels {integrator summer quantizer retime dac resdac stage}].include $root/benches/stage_fixture.spice
-.param ts=$ts tstart=$tstart clocked=1 ramped=1 udc=0 dlycode=$dly gaincode=$gain
-.param ftone=[expr {$cycles / $ts}] amplitude={0.5*10**(-2/20)/2}
-.option method=gear reltol=1e-3
-.control
-set num_threads=1
-save resp resn
-tran 1n $stop 0 0.2n uic
-wrdata $dir/stage_trim.dat v(resp,resn)
-echo finished = 1
-.endc
-.end
-"
-lassign [spicerun::run_tolerant $dir/stage_trim.sp finished] finished retries
+set deck $dir/stage_trim.sp
+set data [replay::stage_deck $deck $header $netlist $dly $gain]
+lassign [spicerun::run_tolerant $deck {finished mismatch_draw}] values retries
 puts "stage_retries = $retries"
-set rows [sinefit::read_columns $dir/stage_trim.dat 2]
-
-# one value a clock: the residue averaged over ten points of each period
-set clocks {}
-for {set k $settle} {$k < $settle + $count} {incr k} {
-    set times {}
-    for {set j 0} {$j < 10} {incr j} {
-        lappend times [expr {$tstart + ($k + ($j + 0.5) / 10.0) * $ts}]
-    }
-    set sum 0.0
-    foreach value [sinefit::sample_at $rows 1 $times] { set sum [expr {$sum + $value}] }
-    lappend clocks [expr {$sum / 10.0}]
-}
-
-set fit [sinefit::fit $clocks $cycles $count]
-puts "leakage_dbfs = [format %.2f [sinefit::leakage_dbfs [dict get $fit amplitude]]]"
-puts "leakage_phase_rad = [format %.4f [dict get $fit phase]]"
-
-# fit floor: the same fit six bins either side of the tone
-set floor {}
-foreach bins {121 133} {
-    set off [sinefit::fit $clocks [expr {$bins / 2048.0}] $count]
-    lappend floor [list $bins [sinefit::leakage_dbfs [dict get $off amplitude]]]
-}
-puts "leakage_floor_dbfs = [format %.2f [lindex [sinefit::worst $floor] 1]]"
+set rows [sinefit::read_columns $data 66]
+set stage [replay::measure $rows]
+replay::drive_file $dir/drive.spice $rows
+unset rows
+puts "leakage_dbfs = [format %.2f [dict get $stage leakage_dbfs]]"
+puts "leakage_phase_rad = [format %.4f [dict get $stage phase]]"
+puts "leakage_floor_dbfs = [format %.2f [dict get $stage floor_dbfs]]"
+puts "residue_peak_v = [format %.3f [dict get $stage peak]]"
 puts "dly_code = $dly"
 puts "gain_code = $gain"
+
+# the replay at the held codes, against the whole stage it was recorded from
+set deck $dir/replay_held.sp
+set data [replay::path_deck $deck $header $netlist $dir/drive.spice $dly $gain]
+set replay_values [spicerun::run $deck {finished mismatch_draw}]
+if {[dict get $replay_values mismatch_draw] != [dict get $values mismatch_draw]} {
+    error "trim: the replay draws another die than the whole stage"
+}
+set replayed [replay::measure [sinefit::read_columns $data 2]]
+puts "replay_error_db = [format %.2f [replay::phasor_error_db $replayed $stage]]"

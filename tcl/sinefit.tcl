@@ -1,7 +1,7 @@
 # Least-squares fit of a sine of known frequency, and readers for simulator data.
 
 namespace eval sinefit {
-    namespace export fit read_columns sample_at leakage_dbfs worst
+    namespace export fit line read_columns sample_at leakage_dbfs worst
 }
 
 proc sinefit::check_number {value where} {
@@ -110,6 +110,47 @@ proc sinefit::solve3 {matrix rhs} {
         lset x $i [expr {$sum / [lindex $m $i $i]}]
     }
     return $x
+}
+
+# Least-squares line y = slope * x + intercept through paired samples. Returns a dict:
+# slope, intercept, slope_error (standard error of the slope from the residuals), count.
+proc sinefit::line {xs ys} {
+    set n [llength $xs]
+    if {$n != [llength $ys]} {
+        error "sinefit: [llength $ys] values against $n abscissae"
+    }
+    if {$n < 3} {
+        error "sinefit: $n points are too few for a line"
+    }
+    set sx 0.0
+    set sy 0.0
+    foreach x $xs y $ys {
+        check_number $x "abscissa"
+        check_number $y "value"
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+    }
+    set mx [expr {$sx / $n}]
+    set my [expr {$sy / $n}]
+    set sxx 0.0
+    set sxy 0.0
+    set square 0.0
+    foreach x $xs y $ys {
+        set square [expr {$square + $x * $x}]
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+    }
+    if {$sxx <= 1e-12 * $square} {
+        error "sinefit: the abscissae do not spread, so no slope can be fitted"
+    }
+    set slope [expr {$sxy / $sxx}]
+    set intercept [expr {$my - $slope * $mx}]
+    set sum 0.0
+    foreach x $xs y $ys {
+        set sum [expr {$sum + ($y - $slope * $x - $intercept) ** 2}]
+    }
+    return [dict create slope $slope intercept $intercept \
+        slope_error [expr {sqrt($sum / ($n - 2) / $sxx)}] count $n]
 }
 
 # Reads whitespace-separated numeric columns (ngspice wrdata). Every line must hold

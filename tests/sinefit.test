@@ -102,4 +102,36 @@ test read-missing {a missing file fails} -body {
     sinefit::read_columns [file join $cases no_such_file.dat] 2
 } -returnCodes error -match glob -result {*cannot read*}
 
+test line-known {a known slope and intercept, with noise-free points, have no error} -body {
+    set r [sinefit::line {-0.3 -0.1 0.0 0.2 0.25} {-0.45 -0.15 0.0 0.3 0.375}]
+    list [near [dict get $r slope] 1.5 1e-9] [near [dict get $r intercept] 0.0 1e-9] \
+        [expr {[dict get $r slope_error] < 1e-9}]
+} -result {1 1 1}
+
+test line-double {a doubled gain reads doubled, and an inverted one negative} -body {
+    set xs {-0.2 -0.1 0.05 0.1 0.3}
+    set one [dict get [sinefit::line $xs {-0.3 -0.15 0.075 0.15 0.45}] slope]
+    set two [dict get [sinefit::line $xs {-0.6 -0.3 0.15 0.3 0.9}] slope]
+    set minus [dict get [sinefit::line $xs {0.3 0.15 -0.075 -0.15 -0.45}] slope]
+    list [near $one 1.5 1e-9] [near $two 3.0 1e-9] [near $minus -1.5 1e-9]
+} -result {1 1 1}
+
+test line-error {quantized values give a slope error of the expected size} -body {
+    set xs {}
+    set ys {}
+    for {set n 0} {$n < 64} {incr n} {
+        set x [expr {0.3 * sin(0.19 * $n)}]
+        lappend xs $x
+        lappend ys [expr {round(1.5 * $x / 0.0667) * 0.0667}]
+    }
+    set r [sinefit::line $xs $ys]
+    list [near [dict get $r slope] 1.5 0.05] [expr {[dict get $r slope_error] > 0.002}] \
+        [expr {[dict get $r slope_error] < 0.05}]
+} -result {1 1 1}
+
+test line-short {unequal or too few points fail} -body {
+    list [catch {sinefit::line {0 1 2} {0 1}}] [catch {sinefit::line {0 1} {0 1}}] \
+        [catch {sinefit::line {0.1 0.1 0.1} {0 1 2}}] [catch {sinefit::line {0 1 x} {0 1 2}}]
+} -result {1 1 1 1}
+
 cleanupTests
