@@ -1,31 +1,37 @@
 .subckt resdac m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15
 + resp resn ibp_res ibn_res vdda vddd vss
 
-* bias replica
-* I_u into four replicas of the unit source sets residue units at I_u/4
+* residue replica
+* I_u into four replicas of the unit source sets residue units at I_u/4. Their vsd is
+* already within 50 mV of the units', so no drain resistor.
 XMBPR1 ibp_res ibp_res vdda vdda sg13_lv_pmos w=12u l=4u ng=1 m=1
 XMBPR2 ibp_res ibp_res vdda vdda sg13_lv_pmos w=12u l=4u ng=1 m=1
 XMBPR3 ibp_res ibp_res vdda vdda sg13_lv_pmos w=12u l=4u ng=1 m=1
 XMBPR4 ibp_res ibp_res vdda vdda sg13_lv_pmos w=12u l=4u ng=1 m=1
+
+* gate line filter, as in dac
+XRFRES ibp_res vbpres vss rppd w=1e-6 l=38e-6 m=1 b=0
+XCFRES vbpres vdda cap_cmim w=45e-6 l=45e-6 m=1
+
 * I_u into 8 fingers against fifteen in each sink gives 1.875 I_u, the mid-code current
 XMBNR ibn_res ibn_res vss vss sg13_lv_nmos w=8u l=4u ng=8 m=1
 
 * residue array
-XRES1 m1 mb1 resp resn ibp_res vdda vddd vss dac_cell
-XRES2 m2 mb2 resp resn ibp_res vdda vddd vss dac_cell
-XRES3 m3 mb3 resp resn ibp_res vdda vddd vss dac_cell
-XRES4 m4 mb4 resp resn ibp_res vdda vddd vss dac_cell
-XRES5 m5 mb5 resp resn ibp_res vdda vddd vss dac_cell
-XRES6 m6 mb6 resp resn ibp_res vdda vddd vss dac_cell
-XRES7 m7 mb7 resp resn ibp_res vdda vddd vss dac_cell
-XRES8 m8 mb8 resp resn ibp_res vdda vddd vss dac_cell
-XRES9 m9 mb9 resp resn ibp_res vdda vddd vss dac_cell
-XRES10 m10 mb10 resp resn ibp_res vdda vddd vss dac_cell
-XRES11 m11 mb11 resp resn ibp_res vdda vddd vss dac_cell
-XRES12 m12 mb12 resp resn ibp_res vdda vddd vss dac_cell
-XRES13 m13 mb13 resp resn ibp_res vdda vddd vss dac_cell
-XRES14 m14 mb14 resp resn ibp_res vdda vddd vss dac_cell
-XRES15 m15 mb15 resp resn ibp_res vdda vddd vss dac_cell
+XRES1 m1 mb1 resp resn vbpres vdda vddd vss dac_cell
+XRES2 m2 mb2 resp resn vbpres vdda vddd vss dac_cell
+XRES3 m3 mb3 resp resn vbpres vdda vddd vss dac_cell
+XRES4 m4 mb4 resp resn vbpres vdda vddd vss dac_cell
+XRES5 m5 mb5 resp resn vbpres vdda vddd vss dac_cell
+XRES6 m6 mb6 resp resn vbpres vdda vddd vss dac_cell
+XRES7 m7 mb7 resp resn vbpres vdda vddd vss dac_cell
+XRES8 m8 mb8 resp resn vbpres vdda vddd vss dac_cell
+XRES9 m9 mb9 resp resn vbpres vdda vddd vss dac_cell
+XRES10 m10 mb10 resp resn vbpres vdda vddd vss dac_cell
+XRES11 m11 mb11 resp resn vbpres vdda vddd vss dac_cell
+XRES12 m12 mb12 resp resn vbpres vdda vddd vss dac_cell
+XRES13 m13 mb13 resp resn vbpres vdda vddd vss dac_cell
+XRES14 m14 mb14 resp resn vbpres vdda vddd vss dac_cell
+XRES15 m15 mb15 resp resn vbpres vdda vddd vss dac_cell
 
 * common-mode sinks, 1.875 units
 XMSRESP resp ibn_res vss vss sg13_lv_nmos w=15u l=4u ng=15 m=1
