@@ -2,24 +2,23 @@
 + e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 eb1 eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13 eb14 eb15
 + mainp mainn eldp eldn ibp_main ibp_eld ibn_main ibn_eld vdda vddd vss
 
-* main replica
-* 13k under the diode drops its vsd by 0.21 V to the units', whose tails sit a switch
-* drop above vcm. I_u R is a fixed fraction of vref, so the match holds over corners.
-XMBP xmain ibp_main vdda vdda sg13_lv_pmos w=12u l=4u ng=1 m=1
-XRDMAIN xmain ibp_main vss rppd w=1e-6 l=49.6e-6 m=1 b=0
+* main replica, four unit fingers at 4 I_u
+* 3.2k under the diode drops its vsd by 0.21 V to the units', whose tails sit a switch
+* drop above vcm. I_u R is a fixed fraction of vref, so the drop holds over corners.
+XMBP xmain ibp_main vdda vdda sg13_lv_pmos w=48u l=4u ng=4 m=1
+XRDMAIN xmain ibp_main vss rppd w=1e-6 l=12.4e-6 m=1 b=0
 
-* eld replica, two units at I_u/2 each, 3.6k for the smaller gap
-XMBPE1 xeld ibp_eld vdda vdda sg13_lv_pmos w=12u l=4u ng=1 m=1
-XMBPE2 xeld ibp_eld vdda vdda sg13_lv_pmos w=12u l=4u ng=1 m=1
-XRDELD xeld ibp_eld vss rppd w=1e-6 l=13.8e-6 m=1 b=0
+* eld replica, eight unit fingers at I_u/2 each, 0.9k for the smaller gap
+XMBPE xeld ibp_eld vdda vdda sg13_lv_pmos w=96u l=4u ng=8 m=1
+XRDELD xeld ibp_eld vss rppd w=1e-6 l=3.5e-6 m=1 b=0
 
-* gate line filters, 10k and 3 pF
-* The units' gate leakage (up to 9 nA at fast) flows through the series resistor, so it
-* stays at 10k to hold that drop under 0.1 mV. The 3 pF must slew from vdda on I_u.
-XRFMAIN ibp_main vbpmain vss rppd w=1e-6 l=38e-6 m=1 b=0
-XCFMAIN vbpmain vdda cap_cmim w=45e-6 l=45e-6 m=1
-XRFELD ibp_eld vbpeld vss rppd w=1e-6 l=38e-6 m=1 b=0
-XCFELD vbpeld vdda cap_cmim w=45e-6 l=45e-6 m=1
+* gate line filters, 2.5k into 2 pF and the gates of the units
+* The units' gate leakage (9 nA at fast) flows through the resistor, and the line slews
+* from vdda on 4 I_u at start-up, so neither can grow without moving I_u or start-up.
+XRFMAIN ibp_main vbpmain vss rppd w=1e-6 l=9.5e-6 m=1 b=0
+XCFMAIN vbpmain vdda cap_cmim w=36e-6 l=36e-6 m=1
+XRFELD ibp_eld vbpeld vss rppd w=1e-6 l=9.5e-6 m=1 b=0
+XCFELD vbpeld vdda cap_cmim w=36e-6 l=36e-6 m=1
 
 * sink diodes
 * 1u fingers in diode and sinks alike: I_u into 2 or 4 fingers against fifteen in

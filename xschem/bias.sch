@@ -201,7 +201,7 @@ C {lab_pin.sym} 2120 2030 0 0 {name=l125 lab=sink}
 C {lab_pin.sym} 2080 2000 0 0 {name=l126 lab=vcp}
 C {lab_pin.sym} 2120 1970 0 0 {name=l127 lab=p13}
 C {lab_pin.sym} 2120 2000 0 0 {name=l128 lab=vdda}
-T {sunk outputs, each I_u} 0 2250 0 0 0.3 0.3 {}
+T {sunk outputs: I_u to the ladder, 4 I_u to each DAC replica} 0 2250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=M14C l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l129 lab=sink}
 C {lab_pin.sym} -20 2400 0 0 {name=l130 lab=vcn}
@@ -225,32 +225,33 @@ C {lab_pin.sym} 320 2570 0 0 {name=l141 lab=n15}
 C {lab_pin.sym} 280 2600 0 0 {name=l142 lab=sink}
 C {lab_pin.sym} 320 2630 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 320 2600 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=M16C l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=M16C l=2u w=64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2370 0 0 {name=l145 lab=ibp_main}
 C {lab_pin.sym} 580 2400 0 0 {name=l146 lab=vcn}
 C {lab_pin.sym} 620 2430 0 0 {name=l147 lab=n16}
 C {lab_pin.sym} 620 2400 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2600 0 0 {name=M16 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2600 0 0 {name=M16 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2570 0 0 {name=l149 lab=n16}
 C {lab_pin.sym} 580 2600 0 0 {name=l150 lab=sink}
 C {lab_pin.sym} 620 2630 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 620 2600 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=M17C l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 I_u: the DAC gate lines slew and settle four times faster} 650 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=M17C l=2u w=64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2370 0 0 {name=l153 lab=ibp_eld}
 C {lab_pin.sym} 880 2400 0 0 {name=l154 lab=vcn}
 C {lab_pin.sym} 920 2430 0 0 {name=l155 lab=n17}
 C {lab_pin.sym} 920 2400 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2600 0 0 {name=M17 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2600 0 0 {name=M17 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2570 0 0 {name=l157 lab=n17}
 C {lab_pin.sym} 880 2600 0 0 {name=l158 lab=sink}
 C {lab_pin.sym} 920 2630 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 920 2600 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=M18C l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=M18C l=2u w=64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l161 lab=ibp_res}
 C {lab_pin.sym} 1180 2400 0 0 {name=l162 lab=vcn}
 C {lab_pin.sym} 1220 2430 0 0 {name=l163 lab=n18}
 C {lab_pin.sym} 1220 2400 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=M18 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=M18 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2570 0 0 {name=l165 lab=n18}
 C {lab_pin.sym} 1180 2600 0 0 {name=l166 lab=sink}
 C {lab_pin.sym} 1220 2630 0 0 {name=l167 lab=vss}
