@@ -34,6 +34,7 @@ C {lab_pin.sym} 720 30 0 0 {name=l7 lab=a}
 C {lab_pin.sym} 680 0 0 0 {name=l8 lab=sense}
 C {lab_pin.sym} 720 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 720 0 0 0 {name=l10 lab=tail}
+T {matches M1} 750 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M4 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l11 lab=n4}
 C {lab_pin.sym} 280 300 0 0 {name=l12 lab=mirror}
@@ -45,11 +46,13 @@ C {lab_pin.sym} 320 470 0 0 {name=l15 lab=mirror}
 C {lab_pin.sym} 280 500 0 0 {name=l16 lab=vcn}
 C {lab_pin.sym} 320 530 0 0 {name=l17 lab=n4}
 C {lab_pin.sym} 320 500 0 0 {name=l18 lab=vss}
+T {wide and short for a low vgs} 350 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=M3 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 0 {name=l19 lab=n3}
 C {lab_pin.sym} 680 300 0 0 {name=l20 lab=mirror}
 C {lab_pin.sym} 720 330 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 720 300 0 0 {name=l22 lab=vss}
+T {matches M4} 750 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 500 0 0 {name=M3C l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 470 0 0 {name=l23 lab=a}
 C {lab_pin.sym} 680 500 0 0 {name=l24 lab=vcn}
@@ -82,7 +85,7 @@ C {lab_pin.sym} 20 930 0 0 {name=l39 lab=p5}
 C {lab_pin.sym} -20 900 0 0 {name=l40 lab=gate}
 C {lab_pin.sym} 20 870 0 0 {name=l41 lab=vdda}
 C {lab_pin.sym} 20 900 0 0 {name=l42 lab=vdda}
-T {10u/4u: vsg keeps the gate node inside the first stage's range at every corner} 50 880 0 0 0.2 0.2 {}
+T {10u/4u: 0.3 V overdrive, still saturated under its cascode at slow} 50 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M5C l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l43 lab=sense}
 C {lab_pin.sym} -20 1100 0 0 {name=l44 lab=vcp}
@@ -124,83 +127,97 @@ C {lab_pin.sym} 20 1830 0 0 {name=l65 lab=p6}
 C {lab_pin.sym} -20 1800 0 0 {name=l66 lab=gate}
 C {lab_pin.sym} 20 1770 0 0 {name=l67 lab=vdda}
 C {lab_pin.sym} 20 1800 0 0 {name=l68 lab=vdda}
-T {copies of M5} 50 1780 0 0 0.2 0.2 {}
+T {copy of M5} 50 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=M6C l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2030 0 0 {name=l69 lab=ibn_int}
 C {lab_pin.sym} -20 2000 0 0 {name=l70 lab=vcp}
 C {lab_pin.sym} 20 1970 0 0 {name=l71 lab=p6}
 C {lab_pin.sym} 20 2000 0 0 {name=l72 lab=vdda}
-T {copies of M5C} 50 1980 0 0 0.2 0.2 {}
+T {copy of M5C} 50 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=M7 l=4u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1830 0 0 {name=l73 lab=p7}
 C {lab_pin.sym} 280 1800 0 0 {name=l74 lab=gate}
 C {lab_pin.sym} 320 1770 0 0 {name=l75 lab=vdda}
 C {lab_pin.sym} 320 1800 0 0 {name=l76 lab=vdda}
+T {copy of M5} 350 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2000 0 0 {name=M7C l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2030 0 0 {name=l77 lab=ibn_sum}
 C {lab_pin.sym} 280 2000 0 0 {name=l78 lab=vcp}
 C {lab_pin.sym} 320 1970 0 0 {name=l79 lab=p7}
 C {lab_pin.sym} 320 2000 0 0 {name=l80 lab=vdda}
+T {copy of M5C} 350 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=M8 l=4u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1830 0 0 {name=l81 lab=p8}
 C {lab_pin.sym} 580 1800 0 0 {name=l82 lab=gate}
 C {lab_pin.sym} 620 1770 0 0 {name=l83 lab=vdda}
 C {lab_pin.sym} 620 1800 0 0 {name=l84 lab=vdda}
+T {copy of M5} 650 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=M8C l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2030 0 0 {name=l85 lab=ibn_sub}
 C {lab_pin.sym} 580 2000 0 0 {name=l86 lab=vcp}
 C {lab_pin.sym} 620 1970 0 0 {name=l87 lab=p8}
 C {lab_pin.sym} 620 2000 0 0 {name=l88 lab=vdda}
+T {copy of M5C} 650 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=M9 l=4u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1830 0 0 {name=l89 lab=p9}
 C {lab_pin.sym} 880 1800 0 0 {name=l90 lab=gate}
 C {lab_pin.sym} 920 1770 0 0 {name=l91 lab=vdda}
 C {lab_pin.sym} 920 1800 0 0 {name=l92 lab=vdda}
+T {copy of M5} 950 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2000 0 0 {name=M9C l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2030 0 0 {name=l93 lab=ibn_lad}
 C {lab_pin.sym} 880 2000 0 0 {name=l94 lab=vcp}
 C {lab_pin.sym} 920 1970 0 0 {name=l95 lab=p9}
 C {lab_pin.sym} 920 2000 0 0 {name=l96 lab=vdda}
+T {copy of M5C} 950 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=M10 l=4u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1830 0 0 {name=l97 lab=p10}
 C {lab_pin.sym} 1180 1800 0 0 {name=l98 lab=gate}
 C {lab_pin.sym} 1220 1770 0 0 {name=l99 lab=vdda}
 C {lab_pin.sym} 1220 1800 0 0 {name=l100 lab=vdda}
+T {copy of M5} 1250 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=M10C l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2030 0 0 {name=l101 lab=ibn_main}
 C {lab_pin.sym} 1180 2000 0 0 {name=l102 lab=vcp}
 C {lab_pin.sym} 1220 1970 0 0 {name=l103 lab=p10}
 C {lab_pin.sym} 1220 2000 0 0 {name=l104 lab=vdda}
+T {copy of M5C} 1250 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1800 0 0 {name=M11 l=4u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1830 0 0 {name=l105 lab=p11}
 C {lab_pin.sym} 1480 1800 0 0 {name=l106 lab=gate}
 C {lab_pin.sym} 1520 1770 0 0 {name=l107 lab=vdda}
 C {lab_pin.sym} 1520 1800 0 0 {name=l108 lab=vdda}
+T {copy of M5} 1550 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2000 0 0 {name=M11C l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2030 0 0 {name=l109 lab=ibn_eld}
 C {lab_pin.sym} 1480 2000 0 0 {name=l110 lab=vcp}
 C {lab_pin.sym} 1520 1970 0 0 {name=l111 lab=p11}
 C {lab_pin.sym} 1520 2000 0 0 {name=l112 lab=vdda}
+T {copy of M5C} 1550 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1800 0 0 {name=M12 l=4u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1830 0 0 {name=l113 lab=p12}
 C {lab_pin.sym} 1780 1800 0 0 {name=l114 lab=gate}
 C {lab_pin.sym} 1820 1770 0 0 {name=l115 lab=vdda}
 C {lab_pin.sym} 1820 1800 0 0 {name=l116 lab=vdda}
+T {copy of M5} 1850 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2000 0 0 {name=M12C l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2030 0 0 {name=l117 lab=ibn_res}
 C {lab_pin.sym} 1780 2000 0 0 {name=l118 lab=vcp}
 C {lab_pin.sym} 1820 1970 0 0 {name=l119 lab=p12}
 C {lab_pin.sym} 1820 2000 0 0 {name=l120 lab=vdda}
+T {copy of M5C} 1850 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1800 0 0 {name=M13 l=4u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1830 0 0 {name=l121 lab=p13}
 C {lab_pin.sym} 2080 1800 0 0 {name=l122 lab=gate}
 C {lab_pin.sym} 2120 1770 0 0 {name=l123 lab=vdda}
 C {lab_pin.sym} 2120 1800 0 0 {name=l124 lab=vdda}
+T {copy of M5} 2150 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=M13C l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 2030 0 0 {name=l125 lab=sink}
 C {lab_pin.sym} 2080 2000 0 0 {name=l126 lab=vcp}
 C {lab_pin.sym} 2120 1970 0 0 {name=l127 lab=p13}
 C {lab_pin.sym} 2120 2000 0 0 {name=l128 lab=vdda}
+T {copy of M5C} 2150 1980 0 0 0.2 0.2 {}
 T {sunk outputs: I_u to the ladder, 4 I_u to each DAC replica} 0 2250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=M14C l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l129 lab=sink}
@@ -225,11 +242,13 @@ C {lab_pin.sym} 320 2570 0 0 {name=l141 lab=n15}
 C {lab_pin.sym} 280 2600 0 0 {name=l142 lab=sink}
 C {lab_pin.sym} 320 2630 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 320 2600 0 0 {name=l144 lab=vss}
+T {copy of M14} 350 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=M16C l=2u w=64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2370 0 0 {name=l145 lab=ibp_main}
 C {lab_pin.sym} 580 2400 0 0 {name=l146 lab=vcn}
 C {lab_pin.sym} 620 2430 0 0 {name=l147 lab=n16}
 C {lab_pin.sym} 620 2400 0 0 {name=l148 lab=vss}
+T {4 fingers of M15C} 650 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2600 0 0 {name=M16 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2570 0 0 {name=l149 lab=n16}
 C {lab_pin.sym} 580 2600 0 0 {name=l150 lab=sink}
@@ -241,21 +260,25 @@ C {lab_pin.sym} 920 2370 0 0 {name=l153 lab=ibp_eld}
 C {lab_pin.sym} 880 2400 0 0 {name=l154 lab=vcn}
 C {lab_pin.sym} 920 2430 0 0 {name=l155 lab=n17}
 C {lab_pin.sym} 920 2400 0 0 {name=l156 lab=vss}
+T {4 fingers of M15C} 950 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2600 0 0 {name=M17 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2570 0 0 {name=l157 lab=n17}
 C {lab_pin.sym} 880 2600 0 0 {name=l158 lab=sink}
 C {lab_pin.sym} 920 2630 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 920 2600 0 0 {name=l160 lab=vss}
+T {as M16} 950 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=M18C l=2u w=64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l161 lab=ibp_res}
 C {lab_pin.sym} 1180 2400 0 0 {name=l162 lab=vcn}
 C {lab_pin.sym} 1220 2430 0 0 {name=l163 lab=n18}
 C {lab_pin.sym} 1220 2400 0 0 {name=l164 lab=vss}
+T {4 fingers of M15C} 1250 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=M18 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2570 0 0 {name=l165 lab=n18}
 C {lab_pin.sym} 1180 2600 0 0 {name=l166 lab=sink}
 C {lab_pin.sym} 1220 2630 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 1220 2600 0 0 {name=l168 lab=vss}
+T {as M16} 1250 2580 0 0 0.2 0.2 {}
 T {cascode bias, fed by resistors so the loop always starts} 0 2850 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 3000 0 0 {name=RBN w=0.5e-6 l=63e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2970 0 0 {name=l169 lab=vdda}

@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdda}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdda}
-T {12u/4u: L of 4u for flicker, and its 0.75 V vsg at slow still leaves the bias sink 0.4 V} 50 -20 0 0 0.2 0.2 {}
+T {12u/4u: L of 4u for flicker, and its 0.75 V vsg at slow leaves the replica node 0.4 V, just above the bias sink compliance} 50 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=MSWP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 330 0 0 {name=l5 lab=op}
 C {lab_pin.sym} -220 300 0 0 {name=l6 lab=b}

@@ -14,7 +14,7 @@ T {12u/4u, the DAC unit} 50 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=RD w=1e-6 l=62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 220 0 0 {name=l5 lab=x1}
 C {lab_pin.sym} 0 280 0 0 {name=l6 lab=ibp}
-T {16k drops the diode's vsd to the 0.45 V that M2 sees at t15 (I_u R tracks vref, not the corner)} 40 230 0 0 0.2 0.2 {}
+T {16k lowers the diode vsd to the 0.45 V that M2 sees at t15, at every corner because I_u R follows vref} 40 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M2 l=4u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=t15}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=ibp}
@@ -39,6 +39,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=t1}
 C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=vcm}
 C {lab_pin.sym} 1220 30 0 0 {name=l21 lab=n4}
 C {lab_pin.sym} 1220 0 0 0 {name=l22 lab=vss}
+T {8 fingers of M3C} 1250 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M4 l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l23 lab=n4}
 C {lab_pin.sym} 1180 200 0 0 {name=l24 lab=ibn}
