@@ -34,8 +34,9 @@ xrin rin 0 0 rppd w=2e-6 l=15.2e-6 m=1 b=0
 vrlad rlad 0 0.02
 xrlad rlad 0 0 rppd w=2e-6 l=15.2e-6 m=12 b=0
 
-* codes through 100 ohm with 50 ps edges; unit k moves to the n side at 10(k+1) ns,
-* then the code goes 0, 15 and 0 at 180, 200 and 220 ns
+* codes through 100 ohm with 50 ps edges, shared by the main, eld and residue arrays
+* unit k moves to the n side at 10(k+1) ns, then the code goes 0, 15 and 0 at 180, 200
+* and 220 ns
 vm1 ms1 0 pwl(0 0 20n 0 20.05n {vddd} 180n {vddd} 180.05n 0 200n 0 200.05n {vddd} 220n {vddd} 220.05n 0)
 rm1 ms1 m1 100
 vmb1 mbs1 0 pwl(0 {vddd} 20n {vddd} 20.05n 0 180n 0 180.05n {vddd} 200n {vddd} 200.05n 0 220n 0 220.05n {vddd})
@@ -120,7 +121,6 @@ xdac m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
 xresdac m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
 + mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15
 + resp resn ibp_res ibn_res vdda vddd 0 resdac
-
 
 .control
 set num_threads=1
