@@ -1,10 +1,12 @@
-# Groups the per-device noise of the noise bench and refers the residue path to the input.
-# Loop-path sources are read input-referred at the integrator output. Residue-path
-# sources are read at the residue output, divided by the inter-stage gain of 9 (1.5
-# times their value at y) and shaped by NTF1 (0.227 of the in-band rms at OSR 8).
-# Bench elements (source impedances, loads) are left out of the stage's figure.
+# Groups the per-device noise of the noise bench and refers every path to the input.
+# Loop sources are read input-referred at x. Summer and ELD DAC sources are read at y,
+# already shaped by NTF1 in the deck, and enter like quantization error, times k_q (1.5).
+# Residue-path sources are read at the residue pins, shaped the same way, and divided by
+# the inter-stage gain of 9. Bench elements are left out of the stage's figure.
 
 set dir $::env(SIGNOFF_DIR)
+set kq 1.5
+set ig 9.0
 
 # device totals only: a name that extends another listed name is one of its parts
 proc read_listing {path kind} {
@@ -21,6 +23,7 @@ proc read_listing {path kind} {
     if {![dict exists $values {}]} { error "noise_post: no ${kind}_total in $path" }
     set totals {}
     dict for {device value} $values {
+        if {$device eq {}} continue
         set part 0
         set cut [string length $device]
         while {[set cut [string last _ $device [expr {$cut - 1}]]] > 0} {
@@ -31,56 +34,79 @@ proc read_listing {path kind} {
     return $totals
 }
 
-set loop [read_listing $dir/noise_loop.txt inoise]
-set residue [read_listing $dir/noise_residue.txt onoise]
-
-proc residue_device {device} {
-    expr {[string match *xstage.xlattice.* $device] || [string match *xstage.xsub.* $device]
-          || [string match *xstage.xdac.xres* $device] || [string match *xstage.xdac.xmsres* $device]
-          || [string match *xstage.xdac.xmbpr* $device] || [string match *xstage.xdac.xmbnr* $device]}
+proc eld_device {device} {
+    expr {[string match *xsum.* $device] || [string match *xdac.xeld* $device]
+          || [string match *xdac.xmseld* $device] || [string match *xdac.xmbpe* $device]
+          || [string match *xdac.xmbne* $device]}
 }
 
-proc group_of {device} {
+proc loop_group {device} {
     foreach {pattern group} {
-        *xstage.xint.xota.* integrator_ota
-        *xstage.xint.* rin
-        *xstage.xdac.xmain* main_dac
-        *xstage.xdac.xmsmain* main_dac
-        *xstage.xdac.xmbp.* main_dac
-        *xstage.xdac.xmbn.* main_dac
-        *xstage.xdac.xeld* eld_summer_bias
-        *xstage.xdac.xmseld* eld_summer_bias
-        *xstage.xdac.xmbpe* eld_summer_bias
-        *xstage.xdac.xmbne* eld_summer_bias
-        *xstage.xsum.* eld_summer_bias
-        *xstage.xbias.* eld_summer_bias
+        *xint.xota.* integrator_ota
+        *xint.* rin
+        *xdac.xmain* main_dac
+        *xdac.xmsmain* main_dac
+        *xdac.* main_dac_line
+        *xbias.* bias
     } {
         if {[string match $pattern $device]} { return $group }
     }
-    return quantizer_other
+    return bench
 }
 
-set groups [dict create rin 0.0 integrator_ota 0.0 main_dac 0.0 eld_summer_bias 0.0 \
-    quantizer_other 0.0 residue_path 0.0]
-set bench 0.0
-dict for {device value} $loop {
-    if {$device eq {} || [residue_device $device]} continue
-    if {![string match *xstage.* $device]} {
-        set bench [expr {$bench + $value * $value}]
+proc add {name power} {
+    upvar groups groups
+    dict set groups $name [expr {[dict get $groups $name] + $power}]
+}
+
+set groups [dict create rin 0.0 integrator_ota 0.0 main_dac 0.0 main_dac_line 0.0 bias 0.0 \
+    eld_summer 0.0 residue_path 0.0 bench 0.0]
+
+# loop path at x, input-referred
+set poly 0.0
+dict for {device value} [read_listing $dir/noise_x.txt inoise] {
+    if {[eld_device $device]} continue
+    add [loop_group $device] [expr {$value * $value}]
+    if {[string match *xint.xr* $device]} { set poly [expr {$poly + $value * $value}] }
+}
+if {$poly <= 0} {
+    error "noise_post: the rppd input resistors show no noise"
+}
+
+# summer and ELD DAC at y
+dict for {device value} [read_listing $dir/noise_y.txt onoise] {
+    if {![eld_device $device]} continue
+    set referred [expr {$value * $kq}]
+    add eld_summer [expr {$referred * $referred}]
+}
+
+# residue path at the residue pins
+dict for {device value} [read_listing $dir/noise_residue.txt onoise] {
+    if {![string match x* $device] && ![string match *.x* $device]} {
+        add bench [expr {$value * $value}]
         continue
     }
-    dict set groups [group_of $device] [expr {[dict get $groups [group_of $device]] + $value * $value}]
-}
-dict for {device value} $residue {
-    if {$device eq {} || ![residue_device $device]} continue
-    set weighted [expr {$value / 9.0 * 0.227}]
-    dict set groups residue_path [expr {[dict get $groups residue_path] + $weighted * $weighted}]
+    if {[string match *xbias.* $device]} continue
+    set referred [expr {$value / $ig}]
+    add residue_path [expr {$referred * $referred}]
 }
 
 set total 0.0
 dict for {group power} $groups {
     puts "${group}_uv = [format %.2f [expr {sqrt($power) * 1e6}]]"
-    set total [expr {$total + $power}]
+    if {$group ne "bench"} { set total [expr {$total + $power}] }
 }
 puts "inband_uvrms = [format %.2f [expr {sqrt($total) * 1e6}]]"
-puts "bench_sources_uv = [format %.2f [expr {sqrt($bench) * 1e6}]]"
+
+# At full-scale code the noise of the DAC units' shared gate line adds up over every
+# unit, so it multiplies the signal. It is compared with one unit's own noise at mid code.
+set line 0.0
+dict for {device value} [read_listing $dir/noise_full.txt inoise] {
+    if {[loop_group $device] eq "main_dac_line"} { set line [expr {$line + $value * $value}] }
+}
+set unit 0.0
+dict for {device value} [read_listing $dir/noise_x.txt inoise] {
+    if {[string match *xdac.xmain1.* $device]} { set unit [expr {$unit + $value * $value}] }
+}
+puts "dac_line_full_scale_uv = [format %.2f [expr {sqrt($line) * 1e6}]]"
+puts "dac_unit_own_uv = [format %.2f [expr {sqrt($unit) * 1e6}]]"
