@@ -52,7 +52,10 @@ proc loop_deck {name ones output} {
 [supplies]
 vinp_dc inp_mid 0 {vdd/2+$udc/2}
 vinn_dc inn_mid 0 {vdd/2-$udc/2}
-vadjust inp_trim inp_mid dc 0
+eadjust inp_trim inp_mid servo 0 1
+eservo servo_raw 0 xp xn -100
+rservo servo_raw servo 1g noisy=0
+cservo servo 0 1
 vinp inp_src inp_trim dc 0 ac 1
 rinp inp_src inp 10 noisy=0
 rinn inn_mid inn 10 noisy=0
@@ -87,14 +90,6 @@ lntf ntf 0 10u
 
 .control
 set num_threads=1
-op
-let x_first = v(xp) - v(xn)
-set x_first = \$&x_first
-alter vadjust dc = 0.005
-op
-let x_second = v(xp) - v(xn)
-let trim = -0.005 * \$x_first / (x_second - \$x_first)
-alter vadjust dc = \$&trim
 op
 let x_dc_mv = (v(xp) - v(xn)) * 1e3
 print x_dc_mv

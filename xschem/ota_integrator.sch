@@ -52,18 +52,18 @@ C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=1.00e-6 l=46.16e-6 model=rppd body=v
 C {lab_pin.sym} 0 270 0 0 {name=l25 lab=vdda}
 C {lab_pin.sym} 0 330 0 0 {name=l26 lab=casc}
 T {12k: casc 0.2 V below vdda keeps the pair out of triode at ss, -40 C} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=M7 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=M7 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 270 0 0 {name=l27 lab=srcp}
 C {lab_pin.sym} 520 330 0 0 {name=l28 lab=tail}
 C {lab_pin.sym} 480 300 0 0 {name=l29 lab=inp}
 C {lab_pin.sym} 520 300 0 0 {name=l30 lab=vss}
-T {150 uA each, long for flicker} 540 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M8 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {150 uA each, 80u x 1u for flicker} 540 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M8 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l31 lab=srcn}
 C {lab_pin.sym} 1020 330 0 0 {name=l32 lab=tail}
 C {lab_pin.sym} 980 300 0 0 {name=l33 lab=inn}
 C {lab_pin.sym} 1020 300 0 0 {name=l34 lab=vss}
-T {150 uA each, long for flicker} 1040 250 0 0 0.2 0.2 {}
+T {150 uA each, 80u x 1u for flicker} 1040 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M9 l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l35 lab=firstp}
 C {lab_pin.sym} 1520 330 0 0 {name=l36 lab=srcp}
@@ -77,13 +77,13 @@ C {lab_pin.sym} 1980 300 0 0 {name=l41 lab=casc}
 C {lab_pin.sym} 2020 300 0 0 {name=l42 lab=vss}
 T {cascode for first-stage gain} 2040 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 300 0 0 {name=M11 l=0.5u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 270 0 0 {name=l43 lab=vdda}
+C {lab_pin.sym} 2520 270 0 0 {name=l43 lab=degp}
 C {lab_pin.sym} 2520 330 0 0 {name=l44 lab=firstp}
 C {lab_pin.sym} 2480 300 0 0 {name=l45 lab=cmctl}
 C {lab_pin.sym} 2520 300 0 0 {name=l46 lab=vdda}
 T {150 uA at vsg 0.6 V, fingers match M17} 2540 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M12 l=0.5u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l47 lab=vdda}
+C {lab_pin.sym} 20 570 0 0 {name=l47 lab=degn}
 C {lab_pin.sym} 20 630 0 0 {name=l48 lab=firstn}
 C {lab_pin.sym} -20 600 0 0 {name=l49 lab=cmctl}
 C {lab_pin.sym} 20 600 0 0 {name=l50 lab=vdda}
@@ -132,27 +132,43 @@ C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=C4 model=cap_cmim w=8.20e-6 l=8.20
 C {lab_pin.sym} 2000 870 0 0 {name=l73 lab=outn}
 C {lab_pin.sym} 2000 930 0 0 {name=l74 lab=cmsense}
 T {100 fF, keeps the cmsense pole off the cm loop} 2040 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 900 0 0 {name=M15 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 900 0 0 {name=M15 l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 870 0 0 {name=l75 lab=cmctl}
 C {lab_pin.sym} 2520 930 0 0 {name=l76 lab=cmtail}
 C {lab_pin.sym} 2480 900 0 0 {name=l77 lab=cmsense}
 C {lab_pin.sym} 2520 900 0 0 {name=l78 lab=vss}
 T {low gm holds the cm crossing under the cmctl pole} 2540 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M16 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M16 l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l79 lab=cmref}
 C {lab_pin.sym} 20 1230 0 0 {name=l80 lab=cmtail}
 C {lab_pin.sym} -20 1200 0 0 {name=l81 lab=vcm}
 C {lab_pin.sym} 20 1200 0 0 {name=l82 lab=vss}
 T {low gm holds the cm crossing under the cmctl pole} 40 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=M17 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1170 0 0 {name=l83 lab=vdda}
+C {lab_pin.sym} 520 1170 0 0 {name=l83 lab=degc}
 C {lab_pin.sym} 520 1230 0 0 {name=l84 lab=cmctl}
 C {lab_pin.sym} 480 1200 0 0 {name=l85 lab=cmctl}
 C {lab_pin.sym} 520 1200 0 0 {name=l86 lab=vdda}
 T {1/3 of a load, sets cmfb mirror gain 3} 540 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=M18 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1170 0 0 {name=l87 lab=vdda}
+C {lab_pin.sym} 1020 1170 0 0 {name=l87 lab=degr}
 C {lab_pin.sym} 1020 1230 0 0 {name=l88 lab=cmref}
 C {lab_pin.sym} 980 1200 0 0 {name=l89 lab=cmref}
 C {lab_pin.sym} 1020 1200 0 0 {name=l90 lab=vdda}
 T {1/3 of a load, sets cmfb mirror gain 3} 1040 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 1500 0 0 {name=R6 w=2e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 1470 0 0 {name=l200 lab=vdda}
+C {lab_pin.sym} 3000 1530 0 0 {name=l201 lab=degp}
+T {1.5k degeneration, gm R near 3 cuts the load noise} 3040 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 1500 0 0 {name=R7 w=2e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 1470 0 0 {name=l202 lab=vdda}
+C {lab_pin.sym} 3500 1530 0 0 {name=l203 lab=degn}
+T {1.5k degeneration, gm R near 3 cuts the load noise} 3540 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4000 1500 0 0 {name=R8 w=2e-6 l=34.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4000 1470 0 0 {name=l204 lab=vdda}
+C {lab_pin.sym} 4000 1530 0 0 {name=l205 lab=degc}
+T {4.5k, three load resistors for the 1/3 diode} 4040 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4500 1500 0 0 {name=R9 w=2e-6 l=34.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4500 1470 0 0 {name=l206 lab=vdda}
+C {lab_pin.sym} 4500 1530 0 0 {name=l207 lab=degr}
+T {4.5k, three load resistors for the 1/3 diode} 4540 1450 0 0 0.2 0.2 {}
