@@ -15,7 +15,9 @@ pigeon-residue whole stage, -2 dBFS tone at 127/4096 fs
 .control
 set num_threads=1
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 resp resn vdda_src vddd_src
-+ vdda#branch vddd#branch xstage.yp xstage.yn xstage.xp xstage.xn
++ vdda#branch vddd#branch xstage.yp xstage.yn xstage.xp xstage.xn xstage.clkr
++ xstage.c1 xstage.c2 xstage.c3 xstage.c4 xstage.c5 xstage.c6 xstage.c7 xstage.c8
++ xstage.c9 xstage.c10 xstage.c11 xstage.c12 xstage.c13 xstage.c14 xstage.c15
 * 20 ns start, 32 clocks settling, 64 fitted, one spare
 * a 0.5 ns step cap: 0.2 ns cost 19% more CPU and gave the same codes, 2 ns moved them
 tran 1n 990n 0 0.5n uic
@@ -42,6 +44,9 @@ let residue_peak_v = max(abs(residue_max), abs(residue_min))
 print residue_peak_v
 
 wrdata function_y.dat v(xstage.yp,xstage.yn)
+wrdata function_c.dat v(xstage.clkr) v(xstage.c1) v(xstage.c2) v(xstage.c3) v(xstage.c4) v(xstage.c5)
++ v(xstage.c6) v(xstage.c7) v(xstage.c8) v(xstage.c9) v(xstage.c10) v(xstage.c11) v(xstage.c12)
++ v(xstage.c13) v(xstage.c14) v(xstage.c15)
 wrdata function.dat v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
 echo simulated_us = 0.99
 .endc

@@ -128,7 +128,7 @@ proc replay::decimate {times values tol} {
     return $kept
 }
 
-# Voltage sources that replay the recorded drive nodes. y is within 50 uV and the
+# Voltage sources that replay the recorded drive nodes. y is within 0.5 mV and the
 # register outputs within 2 mV of the record.
 proc replay::drive_file {path rows} {
     set times {}
@@ -138,7 +138,7 @@ proc replay::drive_file {path rows} {
     foreach node [drive_nodes] {
         set values {}
         foreach row $rows { lappend values [lindex $row $column] }
-        set tol [expr {[string match y* $node] ? 50e-6 : 2e-3}]
+        set tol [expr {[string match y* $node] ? 0.5e-3 : 2e-3}]
         set points [decimate $times $values $tol]
         append text "vdrive_$node $node 0 pwl(\n"
         foreach {t v} $points {
