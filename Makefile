@@ -3,7 +3,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist test stage check trim clean
+.PHONY: all setup netlist test stage check trim duty crossed clean
 all: netlist
 
 setup:
@@ -39,6 +39,17 @@ check: netlist test
 # the table is committed and the trim bench refuses codes found on other netlists
 trim: netlist
 	tclsh benches/trim_table.tcl
+
+# leakage at typical with the trimmed codes and the clock at 48% and 52% duty
+duty: netlist
+	signoff sim signoff/stage.toml duty --corner tt
+
+# each block's shortest bench at the crossed corners, outside CI
+CROSSED_BENCHES := integrator_loop summer_loop subtractor_loop bias_loop quantizer dac lattice
+crossed: netlist
+	@for bench in $(CROSSED_BENCHES); do \
+	    signoff sim signoff/crossed/crossed.toml $$bench --out build/crossed/$$bench || exit 1; \
+	done
 
 clean:
 	rm -rf build

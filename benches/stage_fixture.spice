@@ -1,5 +1,5 @@
 * whole-stage fixture: needs .param ts, ftone, amplitude, udc, tstart, clocked, ramped,
-* dlycode, gaincode. With ramped = 1 supplies, references and codes rise over the first
+* dlycode, gaincode. The clock duty is 50% unless a later .param duty sets it. With ramped = 1 supplies, references and codes rise over the first
 * 20 ns, so a transient starts with uic from all nodes at zero, as the part does, and
 * needs no operating point. With ramped = 0 they are steady, for operating-point analyses.
 
@@ -20,7 +20,8 @@ rref vref_src vref 1k
 cref vref 0 10p
 
 * clock, 50 ps edges through 50 ohm
-vclk clk_src 0 pulse(0 {vddd*clocked} {tstart} 50p 50p {ts/2-50p} {ts})
+.param duty=0.5
+vclk clk_src 0 pulse(0 {vddd*clocked} {tstart} 50p 50p {duty*ts-50p} {ts})
 rclk clk_src clk 50
 
 * differential tone through 10 ohm per side

@@ -55,7 +55,7 @@ proc replay::drive_nodes {} {
 
 # Whole stage at the band-edge tone, recording the residue and the nodes that drive the
 # residue path.
-proc replay::stage_deck {path header netlist dly gain {overrides ""}} {
+proc replay::stage_deck {path header netlist dly gain {overrides ""} {duty 0.5}} {
     variable root
     variable levels
     variable ts
@@ -76,7 +76,7 @@ proc replay::stage_deck {path header netlist dly gain {overrides ""}} {
 .include $header
 $overrides.include $netlist
 $includes.include $root/benches/stage_fixture.spice
-.param ts=$ts tstart=$tstart clocked=1 ramped=1 udc=0 dlycode=$dly gaincode=$gain
+.param ts=$ts tstart=$tstart clocked=1 ramped=1 udc=0 dlycode=$dly gaincode=$gain duty=$duty
 .param ftone=[expr {$cycles / $ts}] amplitude={0.5*10**(-2/20)/2}
 .option method=gear reltol=1e-3
 .control
