@@ -1,17 +1,32 @@
 subtractor ota loop gain and power
+.include build/spice/ota_subtractor.spice
 .option method=gear reltol=1e-4
 .param ramp = 0
 
 * supplies and references
 vdut vdda_dut 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 100n {vdd})
 vaux vdda 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 100n {vdd})
-vddd vddd 0 dc {vdd}
-vcmsrc vcmsrc 0 dc 0.6
-rcm vcmsrc vcm 50
-vcmota vcmotasrc 0 dc 0.6 ac 0 pwl(0 {0.6*(1-ramp)} 100n 0.6)
+vddd vddd 0 dc {vddd} pwl(0 {vddd*(1-ramp)} 100n {vddd})
+* stiff reference for y and the loads: through 50 ohm the op solver lost the operating point
+vcmsrc vcm 0 dc {vdd/2} pwl(0 {vdd/2*(1-ramp)} 100n {vdd/2})
+vcmota vcmotasrc 0 dc {vdd/2} ac 0 pwl(0 {vdd/2*(1-ramp)} 100n {vdd/2})
 rcmota vcmotasrc vcmota 50
-isub 0 ibias dc 16.67u pwl(0 {16.67u*(1-ramp)} 100n 16.67u)
-itsub 0 ibtsub dc 16.67u pwl(0 {16.67u*(1-ramp)} 100n 16.67u)
+vrefsrc vref_src 0 dc 0.3 pwl(0 {0.3*(1-ramp)} 100n 0.3)
+rref vref_src vref 1k
+
+* bias block, ibn_sub feeds the amplifier
+xbias vref ibn_int ibn_sum ibias ibn_lad ibn_main ibn_eld ibn_res
++ ibp_lad ibp_main ibp_eld ibp_res vdda 0 bias
+vint ibn_int 0 0.5
+vsum ibn_sum 0 0.5
+vlad ibn_lad 0 0.5
+vmain ibn_main 0 0.5
+veld ibn_eld 0 0.5
+vres ibn_res 0 0.5
+vplad vdda ibp_lad 0.55
+vpmain vdda ibp_main 0.55
+vpeld vdda ibp_eld 0.55
+vpres vdda ibp_res 0.55
 
 * summer output y through 50 ohm into the real lattice, delay and gain codes at 16
 ryp vcm yp 50
@@ -21,13 +36,13 @@ cwlp latp 0 30f
 cwln latn 0 30f
 
 * loop under test: xschem/subtractor.sch copied with its values so the loop can be opened
-xota sumn sump ap an vcmota ibias vdda 0 ota_subtractor
+xota sumn sump ap an vcmota ibias vdda_dut 0 ota_subtractor
 xrlp latp sump 0 rppd w=1e-6 l=15.09e-6 m=1 b=0
 xrln latn sumn 0 rppd w=1e-6 l=15.09e-6 m=1 b=0
-xrfp sump bp 0 rppd w=1e-6 l=291.5e-6 m=1 b=0
-xrfn sumn bn 0 rppd w=1e-6 l=291.5e-6 m=1 b=0
-xcfp sump bp cap_cmim w=11.81e-6 l=11.81e-6 m=1
-xcfn sumn bn cap_cmim w=11.81e-6 l=11.81e-6 m=1
+xrfp sump bp 0 rppd w=1e-6 l=279.45e-6 m=1 b=0
+xrfn sumn bn 0 rppd w=1e-6 l=279.45e-6 m=1 b=0
+xcfp sump bp cap_cmim w=12.10e-6 l=12.10e-6 m=1
+xcfn sumn bn cap_cmim w=12.10e-6 l=12.10e-6 m=1
 cwsp sump 0 30f
 cwsn sumn 0 30f
 
@@ -49,21 +64,20 @@ vinjn bn an dc 0 ac 0
 iinjp 0 ap dc 0 ac 0
 iinjn 0 an dc 0 ac 0
 
-* real subtractor cell from a supply ramp for power and start-up, same loads
-xtlat yp yn tlatp tlatn tsump tsumn vcm 0 0 0 0 vddd 0 0 0 0 vddd vddd 0 lattice
-xtsub tlatp tlatn tsump tsumn tresp tresn vcmota ibtsub vdda_dut 0 subtractor
-ctlp tlatp 0 30f
-ctln tlatn 0 30f
-ctsp tsump 0 0.33p
-ctsn tsumn 0 0.33p
-rtloadp tresp vcm 2k
-rtloadn tresn vcm 2k
-ctloadp tresp 0 0.52p
-ctloadn tresn 0 0.52p
-
 .control
 set num_threads=1
-save all
+save all @n.xota.xm2.nsg13_lv_nmos[ids] @n.xota.xm4.nsg13_lv_nmos[ids]
+
+* operating point of the loop under test
+op
+let op_outp = v(ap)
+let op_outn = v(an)
+let op_tail_ua = @n.xota.xm2.nsg13_lv_nmos[ids] * 1e6
+let op_sink_ua = @n.xota.xm4.nsg13_lv_nmos[ids] * 1e6
+let power_mw = -i(vdut) * v(vdda_dut) * 1e3
+let cm_offset_mv = ((v(ap) + v(an)) / 2 - v(vcmota)) * 1e3
+print op_outp op_outn op_tail_ua op_sink_ua power_mw cm_offset_mv
+set opplot = $curplot
 
 * differential loop, voltage injection, dc gain with the loop closed through the real network
 alter @vinjp[acmag] = 1
@@ -114,16 +128,20 @@ let cm_pm_deg = 180 + cm_phase
 let cm_ugf_mhz = cm_ugf / 1e6
 print cm_pm_deg cm_ugf_mhz
 
-* start-up from the supply ramp, then power
+* the same circuit from a supply ramp, settled state against the op above
 alterparam ramp = 1
 reset
-tran 0.2n 600n
-let pdut = -i(vdut) * v(vdda_dut)
-meas tran pavg avg pdut from=500n to=600n
-let power_mw = pavg * 1e3
-let outcm = (v(tresp) + v(tresn)) / 2 - v(vcmota)
-meas tran cm_offset find outcm at=600n
-let cm_offset_mv = cm_offset * 1e3
-print power_mw cm_offset_mv
+save all @n.xota.xm2.nsg13_lv_nmos[ids] @n.xota.xm4.nsg13_lv_nmos[ids]
+tran 0.2n 600n 0 0.2n uic
+let tailcur = @n.xota.xm2.nsg13_lv_nmos[ids]
+let sinkcur = @n.xota.xm4.nsg13_lv_nmos[ids]
+meas tran tran_outp find v(ap) at=600n
+meas tran tran_outn find v(an) at=600n
+meas tran tran_tail find tailcur at=600n
+meas tran tran_sink find sinkcur at=600n
+let op_out_error_mv = 1e3 * max(abs(tran_outp - {$opplot}.op_outp), abs(tran_outn - {$opplot}.op_outn))
+let op_tail_error_pct = 100 * abs(tran_tail * 1e6 / {$opplot}.op_tail_ua - 1)
+let op_sink_error_pct = 100 * abs(tran_sink * 1e6 / {$opplot}.op_sink_ua - 1)
+print op_out_error_mv op_tail_error_pct op_sink_error_pct
 .endc
 .end

@@ -26,94 +26,11 @@ proc levels {names} {
     return $text
 }
 
-# residue path alone: residue DAC toggled by one level at 1 MHz, lattice input at vcm. The
-# retimers see a 5 ns clock pulse every 250 ns, enough to pass each code change, so the
-# simulator takes long steps while nothing switches.
-set ones {}
-for {set k 1} {$k <= 15} {incr k} {
-    if {$k < 8} {
-        lappend ones "vc$k c$k 0 pwl(0 0 20n {vddd})"
-    } elseif {$k == 8} {
-        lappend ones "vc$k c${k}_src 0 pulse(0 {vddd} 100n 100p 100p 500n 1u)\nrc$k c${k}_src c$k 100"
-    } else {
-        lappend ones "vc$k c$k 0 0"
-    }
-}
-spicerun::write $dir/residue_gain.sp "residue path gain at 1 MHz
-.include $header
-.include $netlist
-[levels {dac}]
-* supplies and references ramp up, so no operating point of the latches is needed
-vdda vdda 0 pwl(0 0 20n {vdd})
-vddd vddd 0 pwl(0 0 20n {vddd})
-vcmsrc vcm_src 0 pwl(0 0 20n {vdd/2})
-rcm vcm_src vcm 50
-ccm vcm 0 20p
-vrefsrc vref_src 0 pwl(0 0 20n 0.3)
-rref vref_src vref 1k
-vclk clk_src 0 pulse(0 {vddd} 50n 50p 50p 4.95n 250n)
-rclk clk_src clk 50
-[join $ones \n]
-
-* lattice input held at vcm through the summer's output impedance
-ryp vcm_src yp 50
-ryn vcm_src yn 50
-
-* main and ELD outputs into virtual grounds
-vmain_p mainp 0 pwl(0 0 20n {vdd/2})
-vmain_n mainn 0 pwl(0 0 20n {vdd/2})
-veld_p eldp 0 pwl(0 0 20n {vdd/2})
-veld_n eldn 0 pwl(0 0 20n {vdd/2})
-
-vd0 dly0 0 0
-vd1 dly1 0 0
-vd2 dly2 0 0
-vd3 dly3 0 0
-vd4 dly4 0 pwl(0 0 20n {vddd})
-vg0 gain0 0 0
-vg1 gain1 0 0
-vg2 gain2 0 0
-vg3 gain3 0 0
-vg4 gain4 0 pwl(0 0 20n {vddd})
-
-vcm2 cm2 0 pwl(0 0 20n {vdd/2})
-rl_p resp cm2 2k
-cl_p resp 0 0.5p
-rl_n resn cm2 2k
-cl_n resn 0 0.5p
-
-xbias vref ibn_int ibn_sum ibn_sub ibn_lad ibn_main ibn_eld ibn_res
-+ ibp_lad ibp_main ibp_eld ibp_res vdda 0 bias
-vint ibn_int 0 0.5
-vsum ibn_sum 0 0.5
-vlad ibn_lad 0 0.5
-vplad vdda ibp_lad 0.55
-xclock clk clkc clkr clkrb vddd 0 clkbuf
-xdac c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 clkr clkrb
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
-+ mainp mainn eldp eldn sump sumn ibp_main ibp_eld ibp_res ibn_main ibn_eld ibn_res
-+ vdda vddd 0 dac
-xlattice yp yn latp latn sump sumn vcm dly0 dly1 dly2 dly3 dly4
-+ gain0 gain1 gain2 gain3 gain4 vddd 0 lattice
-xsub latp latn sump sumn resp resn vcm ibn_sub vdda 0 subtractor
-.option method=gear reltol=1e-3
-.control
-set num_threads=1
-save resp resn
-tran 1n 2.55u 0 5n uic
-let residue = v(resp) - v(resn)
-meas tran high1 avg residue from=950n to=1040n
-meas tran low1 avg residue from=1450n to=1540n
-meas tran high2 avg residue from=1950n to=2040n
-meas tran low2 avg residue from=2450n to=2540n
-let ig_vv = (high1 + high2 - low1 - low2) / 2 / (1/15)
-print ig_vv
-.endc
-.end
-"
-lassign [spicerun::run_tolerant $dir/residue_gain.sp ig_vv] gain_values retries
-puts "ig_vv = [format %.4f [dict get $gain_values ig_vv]]"
-puts "ig_retries = $retries"
+# residue path alone, divided by the main DAC level measured in the same run
+source [file join [file dirname [info script]] residue_gain.tcl]
+set gain_values [residue_gain::measure $dir $header $netlist $root]
+puts "ig_vv = [format %.4f [dict get $gain_values gain]]"
+puts "ig_retries = [dict get $gain_values retries]"
 
 # Mismatch samples stop here. Their leakage row wants codes found on each sample by the
 # tester procedure, which runs on the model (not built yet), and a whole-stage run costs

@@ -76,18 +76,18 @@ C {lab_pin.sym} 2020 330 0 0 {name=l40 lab=srcn}
 C {lab_pin.sym} 1980 300 0 0 {name=l41 lab=casc}
 C {lab_pin.sym} 2020 300 0 0 {name=l42 lab=vss}
 T {nmos cascode, minimum length for a small firstp load} 2040 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 300 0 0 {name=M11 l=0.25u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 300 0 0 {name=M11 l=0.25u w=12.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 270 0 0 {name=l43 lab=vdda}
 C {lab_pin.sym} 2520 330 0 0 {name=l44 lab=loadp}
 C {lab_pin.sym} 2480 300 0 0 {name=l45 lab=cmctl}
 C {lab_pin.sym} 2520 300 0 0 {name=l46 lab=vdda}
-T {4 of 6 load fingers on cmctl, 2 on cmref (M25); cm gain is the difference, which puts the cm crossing near 165 MHz} 2540 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M12 l=0.25u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {5 of 6 load fingers on cmctl, 1 on cmref (M25). With the outputs low all of the cm tail flows in M18, so the cmref finger alone must source less than half the input tail or the amplifier holds itself at the low rail; with 2 fingers it did at ss and -40 C} 2540 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M12 l=0.25u w=12.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l47 lab=vdda}
 C {lab_pin.sym} 20 630 0 0 {name=l48 lab=loadn}
 C {lab_pin.sym} -20 600 0 0 {name=l49 lab=cmctl}
 C {lab_pin.sym} 20 600 0 0 {name=l50 lab=vdda}
-T {4 of 6 load fingers on cmctl, 2 on cmref (M26)} 40 550 0 0 0.2 0.2 {}
+T {5 of 6 load fingers on cmctl, 1 on cmref (M26)} 40 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=M19 l=0.13u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l51 lab=loadp}
 C {lab_pin.sym} 520 630 0 0 {name=l52 lab=firstp}
@@ -110,18 +110,18 @@ C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=R6 w=1.00e-6 l=193.19e-6 model=rppd bo
 C {lab_pin.sym} 2000 570 0 0 {name=l63 lab=vdda}
 C {lab_pin.sym} 2000 630 0 0 {name=l64 lab=pcasc}
 T {50k leaves about 0.25 V across M11} 2040 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 600 0 0 {name=M13 l=0.16u w=180u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 600 0 0 {name=M13 l=0.2u w=220u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 570 0 0 {name=l65 lab=vdda}
 C {lab_pin.sym} 2520 630 0 0 {name=l66 lab=outp}
 C {lab_pin.sym} 2480 600 0 0 {name=l67 lab=firstp}
 C {lab_pin.sym} 2520 600 0 0 {name=l68 lab=vdda}
-T {0.16u: gate load on firstp sets the gbw, shorter drops the gain below 60 dB at fast} 2540 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M14 l=0.16u w=180u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.2u: at 0.16u the gain with the real bias block fell to 59.8 dB at fast; the gate load on firstp sets the gbw, 430 to 480 MHz} 2540 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M14 l=0.2u w=220u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l69 lab=vdda}
 C {lab_pin.sym} 20 930 0 0 {name=l70 lab=outn}
 C {lab_pin.sym} -20 900 0 0 {name=l71 lab=firstn}
 C {lab_pin.sym} 20 900 0 0 {name=l72 lab=vdda}
-T {0.16u: gate load on firstp sets the gbw, shorter drops the gain below 60 dB at fast} 40 850 0 0 0.2 0.2 {}
+T {0.2u: at 0.16u the gain with the real bias block fell to 59.8 dB at fast; the gate load on firstp sets the gbw, 430 to 480 MHz} 40 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 900 0 0 {name=C1 model=cap_cmim w=8.70e-6 l=8.70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 870 0 0 {name=l73 lab=zerop}
 C {lab_pin.sym} 500 930 0 0 {name=l74 lab=outp}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 2520 1170 0 0 {name=l97 lab=vdda}
 C {lab_pin.sym} 2520 1230 0 0 {name=l98 lab=cmdiode}
 C {lab_pin.sym} 2480 1200 0 0 {name=l99 lab=cmctl}
 C {lab_pin.sym} 2520 1200 0 0 {name=l100 lab=vdda}
-T {2 load fingers: each load copies cmctl 2x and cmref 1x} 2540 1150 0 0 0.2 0.2 {}
+T {2 load fingers: each load copies cmctl 2.5x and cmref 0.5x} 2540 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M18 l=0.25u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l101 lab=vdda}
 C {lab_pin.sym} 20 1530 0 0 {name=l102 lab=refdiode}
@@ -190,15 +190,23 @@ C {lab_pin.sym} 1020 1530 0 0 {name=l110 lab=cmref}
 C {lab_pin.sym} 980 1500 0 0 {name=l111 lab=pcasc}
 C {lab_pin.sym} 1020 1500 0 0 {name=l112 lab=vdda}
 T {matches M22} 1040 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=M25 l=0.25u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=M25 l=0.25u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 0 {name=l113 lab=vdda}
 C {lab_pin.sym} 1520 1530 0 0 {name=l114 lab=loadp}
 C {lab_pin.sym} 1480 1500 0 0 {name=l115 lab=cmref}
 C {lab_pin.sym} 1520 1500 0 0 {name=l116 lab=vdda}
-T {2 load fingers on cmref} 1540 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=M26 l=0.25u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1 load finger on cmref} 1540 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=M26 l=0.25u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 0 {name=l117 lab=vdda}
 C {lab_pin.sym} 2020 1530 0 0 {name=l118 lab=loadn}
 C {lab_pin.sym} 1980 1500 0 0 {name=l119 lab=cmref}
 C {lab_pin.sym} 2020 1500 0 0 {name=l120 lab=vdda}
-T {2 load fingers on cmref} 2040 1450 0 0 0.2 0.2 {}
+T {1 load finger on cmref} 2040 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=R7 w=1.00e-6 l=77.11e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {lab_pin.sym} 0 1770 0 0 {name=l121 lab=cmsense}
+C {lab_pin.sym} 0 1830 0 0 {name=l122 lab=vcm}
+T {R4 parallel R5 to vcm: the sensed cm is halved at every frequency, which undoes the doubled cm gain of the 5:1 load split} 40 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1800 0 0 {name=C5 model=cap_cmim w=7.00e-6 l=7.00e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 500 1770 0 0 {name=l123 lab=cmsense}
+C {lab_pin.sym} 500 1830 0 0 {name=l124 lab=vcm}
+T {C3 plus C4, keeps the halving flat above the R4 C3 corner} 540 1750 0 0 0.2 0.2 {}

@@ -1,0 +1,201 @@
+# Inter-stage gain of the residue path alone, and its large-signal compression.
+# Run by signoff as its own command bench, or sourced by the trim bench.
+
+source [file join [file dirname [info script]] .. tcl spicerun.tcl]
+source [file join [file dirname [info script]] .. tcl sinefit.tcl]
+
+namespace eval residue_gain {
+    variable period 1e-6
+    variable step 5e-9
+    variable first 1.05e-6
+    variable periods 2
+}
+
+# Thermometer code held at `low` cells on, toggled up to `high` at 1 MHz. Cells from low+1
+# to high get the same 1 MHz pulse through 100 ohm.
+proc residue_gain::code_sources {low high} {
+    set lines {}
+    for {set k 1} {$k <= 15} {incr k} {
+        if {$k <= $low} {
+            lappend lines "vc$k c$k 0 pwl(0 0 20n {vddd})"
+        } elseif {$k <= $high} {
+            lappend lines "vc$k c${k}_src 0 pulse(0 {vddd} 100n 100p 100p 500n 1u)\nrc$k c${k}_src c$k 100"
+        } else {
+            lappend lines "vc$k c$k 0 0"
+        }
+    }
+    return [join $lines \n]
+}
+
+# The retimers see a 5 ns clock pulse every 250 ns, enough to pass each code change, so
+# the simulator takes long steps while nothing switches. The main DAC outputs are held at
+# vcm by voltage sources, whose currents are the main DAC level. R_in is read from a
+# replica of the integrator's input resistor with 50 mV across it, expanded last so that
+# the draws of the other instances are those of the plain residue path.
+proc residue_gain::deck {name low high header netlist root} {
+    variable period
+    variable step
+    variable first
+    variable periods
+    set stop [expr {$first + $periods * $period + 20e-9}]
+    return "residue path, dac code $low to $high at 1 MHz
+.include $header
+.include $netlist
+.include $root/spice/dac.spice
+
+* supplies and references ramp up, so no operating point of the latches is needed
+vdda vdda 0 pwl(0 0 20n {vdd})
+vddd vddd 0 pwl(0 0 20n {vddd})
+vcmsrc vcm_src 0 pwl(0 0 20n {vdd/2})
+rcm vcm_src vcm 50
+ccm vcm 0 20p
+vrefsrc vref_src 0 pwl(0 0 20n 0.3)
+rref vref_src vref 1k
+vclk clk_src 0 pulse(0 {vddd} 50n 50p 50p 4.95n 250n)
+rclk clk_src clk 50
+[code_sources $low $high]
+
+* lattice input held at vcm through the summer's output impedance
+ryp vcm_src yp 50
+ryn vcm_src yn 50
+
+* main and eld outputs into virtual grounds at vcm
+vmain_p mainp 0 pwl(0 0 20n {vdd/2})
+vmain_n mainn 0 pwl(0 0 20n {vdd/2})
+veld_p eldp 0 pwl(0 0 20n {vdd/2})
+veld_n eldn 0 pwl(0 0 20n {vdd/2})
+
+vd0 dly0 0 0
+vd1 dly1 0 0
+vd2 dly2 0 0
+vd3 dly3 0 0
+vd4 dly4 0 pwl(0 0 20n {vddd})
+vg0 gain0 0 0
+vg1 gain1 0 0
+vg2 gain2 0 0
+vg3 gain3 0 0
+vg4 gain4 0 pwl(0 0 20n {vddd})
+
+* second-stage input
+vcm2 cm2 0 pwl(0 0 20n {vdd/2})
+rl_p resp cm2 2k
+cl_p resp 0 0.5p
+rl_n resn cm2 2k
+cl_n resn 0 0.5p
+
+xbias vref ibn_int ibn_sum ibn_sub ibn_lad ibn_main ibn_eld ibn_res
++ ibp_lad ibp_main ibp_eld ibp_res vdda 0 bias
+vint ibn_int 0 0.5
+vsum ibn_sum 0 0.5
+vlad ibn_lad 0 0.5
+vplad vdda ibp_lad 0.55
+xclock clk clkc clkr clkrb vddd 0 clkbuf
+xdac c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 clkr clkrb
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
++ mainp mainn eldp eldn sump sumn ibp_main ibp_eld ibp_res ibn_main ibn_eld ibn_res
++ vdda vddd 0 dac
+xlattice yp yn latp latn sump sumn vcm dly0 dly1 dly2 dly3 dly4
++ gain0 gain1 gain2 gain3 gain4 vddd 0 lattice
+xsub latp latn sump sumn resp resn vcm ibn_sub vdda 0 subtractor
+
+* input resistor replica
+vrin_a rin_a 0 pwl(0 0 20n {vdd/2+0.025})
+vrin_b rin_b 0 pwl(0 0 20n {vdd/2-0.025})
+xrin rin_a rin_b 0 rppd w=2e-6 l=15.2e-6 m=1 b=0
+
+.option method=gear reltol=1e-3
+.control
+set num_threads=1
+set wr_singlescale
+save resp resn vmain_p#branch vmain_n#branch vrin_a#branch
+tran 1n [format %.4g $stop] 0 2n uic
+meas tran rin_current avg i(vrin_a) from=[format %.4g $first] to=[format %.4g [expr {$stop - 20e-9}]]
+let rin_ohm = 0.05 / abs(rin_current)
+print rin_ohm
+wrdata $name.dat i(vmain_p)-i(vmain_n) v(resp)-v(resn)
+echo finished = 1
+.endc
+.end
+"
+}
+
+# One run: the 1 MHz fundamentals of the main DAC level referred to the input and of the
+# residue, fitted over whole periods of the same run.
+proc residue_gain::run {dir name low high header netlist root} {
+    variable period
+    variable step
+    variable first
+    variable periods
+    set path [file join $dir $name.sp]
+    spicerun::write $path [deck [file join $dir $name] $low $high $header $netlist $root]
+    lassign [spicerun::run_tolerant $path {rin_ohm finished}] values retries
+    set rin [dict get $values rin_ohm]
+
+    set rows [sinefit::read_columns [file join $dir $name.dat] 3]
+    set count [expr {int(round($periods * $period / $step))}]
+    set times {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend times [expr {$first + $k * $step}]
+    }
+    set cycles [expr {$step / $period}]
+    set main {}
+    foreach current [sinefit::sample_at $rows 1 $times] {
+        lappend main [expr {$current * $rin}]
+    }
+    set main_fit [sinefit::fit $main $cycles $count]
+    set residue_fit [sinefit::fit [sinefit::sample_at $rows 2 $times] $cycles $count]
+    set main_amplitude [dict get $main_fit amplitude]
+    set residue_amplitude [dict get $residue_fit amplitude]
+
+    # a square wave's fundamental is 4/pi of its half step
+    set quarter_pi [expr {acos(-1.0) / 4.0}]
+    set residue_max -1e9
+    set residue_min 1e9
+    foreach row $rows {
+        set value [lindex $row 2]
+        if {[lindex $row 0] >= $first} {
+            set residue_max [expr {max($residue_max, $value)}]
+            set residue_min [expr {min($residue_min, $value)}]
+        }
+    }
+    return [dict create \
+        gain [expr {$residue_amplitude / $main_amplitude}] \
+        main_level_v [expr {2.0 * $main_amplitude * $quarter_pi / ($high - $low)}] \
+        residue_step_v [expr {2.0 * $residue_amplitude * $quarter_pi / ($high - $low)}] \
+        residue_max_v $residue_max residue_min_v $residue_min \
+        rin_ohm $rin retries $retries]
+}
+
+# Inter-stage gain: one level toggled about mid code (7 to 8 cells).
+proc residue_gain::measure {dir header netlist root} {
+    return [run $dir residue_gain 7 8 $header $netlist $root]
+}
+
+# Compression: three levels toggled (6 to 9 cells, about +-0.9 V differential at the
+# output) against the one-level gain of the same corner.
+proc residue_gain::swing {dir header netlist root small} {
+    set large [run $dir residue_swing 6 9 $header $netlist $root]
+    dict set large compression_pct [expr {100.0 * (1.0 - [dict get $large gain] / $small)}]
+    return $large
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set dir [spicerun::env SIGNOFF_DIR]
+    set header [spicerun::env SIGNOFF_HEADER]
+    set netlist [spicerun::env SIGNOFF_NETLIST]
+    set root [pwd]
+
+    set small [residue_gain::measure $dir $header $netlist $root]
+    puts "ig_vv = [format %.4f [dict get $small gain]]"
+    puts "main_level_mv = [format %.3f [expr {1e3 * [dict get $small main_level_v]}]]"
+    puts "residue_step_mv = [format %.2f [expr {1e3 * [dict get $small residue_step_v]}]]"
+    puts "rin_ohm = [format %.1f [dict get $small rin_ohm]]"
+    puts "ig_retries = [dict get $small retries]"
+
+    set large [residue_gain::swing $dir $header $netlist $root [dict get $small gain]]
+    puts "swing_gain_vv = [format %.4f [dict get $large gain]]"
+    puts "swing_max_v = [format %.3f [dict get $large residue_max_v]]"
+    puts "swing_min_v = [format %.3f [dict get $large residue_min_v]]"
+    puts "swing_compression_pct = [format %.3f [dict get $large compression_pct]]"
+    puts "swing_retries = [dict get $large retries]"
+}
