@@ -55,18 +55,18 @@ crrn rresn 0 0.52p
 .subckt ideal_lattice inp inn outp outn sump sumn vcm vss
 xr1 inp outp vss rppd w=1e-6 l=6.0e-6 m=1 b=0
 xr2 inn outn vss rppd w=1e-6 l=6.0e-6 m=1 b=0
-xc1 outn inp cap_cmim w=8.57e-6 l=8.57e-6 m=29
-xc2 outp inn cap_cmim w=8.57e-6 l=8.57e-6 m=29
-xca0 outn da0 cap_cmim w=8.57e-6 l=8.57e-6 m=1
-xca1 outn da1 cap_cmim w=8.57e-6 l=8.57e-6 m=2
-xca2 outn da2 cap_cmim w=8.57e-6 l=8.57e-6 m=4
-xca3 outn da3 cap_cmim w=8.57e-6 l=8.57e-6 m=8
-xca4 outn da4 cap_cmim w=8.57e-6 l=8.57e-6 m=16
-xcb0 outp db0 cap_cmim w=8.57e-6 l=8.57e-6 m=1
-xcb1 outp db1 cap_cmim w=8.57e-6 l=8.57e-6 m=2
-xcb2 outp db2 cap_cmim w=8.57e-6 l=8.57e-6 m=4
-xcb3 outp db3 cap_cmim w=8.57e-6 l=8.57e-6 m=8
-xcb4 outp db4 cap_cmim w=8.57e-6 l=8.57e-6 m=16
+xc1 outn inp cap_cmim w=8.78e-6 l=8.78e-6 m=26
+xc2 outp inn cap_cmim w=8.78e-6 l=8.78e-6 m=26
+xca0 outn da0 cap_cmim w=8.78e-6 l=8.78e-6 m=1
+xca1 outn da1 cap_cmim w=8.78e-6 l=8.78e-6 m=2
+xca2 outn da2 cap_cmim w=8.78e-6 l=8.78e-6 m=4
+xca3 outn da3 cap_cmim w=8.78e-6 l=8.78e-6 m=8
+xca4 outn da4 cap_cmim w=8.78e-6 l=8.78e-6 m=16
+xcb0 outp db0 cap_cmim w=8.78e-6 l=8.78e-6 m=1
+xcb1 outp db1 cap_cmim w=8.78e-6 l=8.78e-6 m=2
+xcb2 outp db2 cap_cmim w=8.78e-6 l=8.78e-6 m=4
+xcb3 outp db3 cap_cmim w=8.78e-6 l=8.78e-6 m=8
+xcb4 outp db4 cap_cmim w=8.78e-6 l=8.78e-6 m=16
 ra0 inp da0 1e12
 ra1 inp da1 1e12
 ra2 inp da2 1e12
@@ -127,9 +127,8 @@ riln iresn vcm 2k
 cirp iresp 0 0.52p
 cirn iresn 0 0.52p
 
-* on-resistance of each switch size at the channel's dc level (gate at vss, body on the
-* source side, as in the lattice) against its branch: the bank capacitor at 6.2 MHz or
-* the gain leg
+* on-resistance of each switch size at the channel's dc level, gates and bodies as in the
+* lattice, against its branch: the bank capacitor at 6.2 MHz or the gain leg
 vrs rs 0 {vdd/2}
 vrd0 rd0 0 dc {vdd/2} ac 1
 vrd1 rd1 0 dc {vdd/2} ac 1
@@ -137,10 +136,15 @@ vrd2 rd2 0 dc {vdd/2} ac 1
 vrd3 rd3 0 dc {vdd/2} ac 1
 vrd4 rd4 0 dc {vdd/2} ac 1
 xpd0 rd0 0 rs rs sg13_lv_pmos w=35u l=0.13u ng=7 m=1
+xnd0 rd0 vddd rs 0 sg13_lv_nmos w=35u l=0.13u ng=7 m=1
 xpd1 rd1 0 rs rs sg13_lv_pmos w=70u l=0.13u ng=14 m=1
+xnd1 rd1 vddd rs 0 sg13_lv_nmos w=70u l=0.13u ng=14 m=1
 xpd2 rd2 0 rs rs sg13_lv_pmos w=140u l=0.13u ng=28 m=1
+xnd2 rd2 vddd rs 0 sg13_lv_nmos w=140u l=0.13u ng=28 m=1
 xpd3 rd3 0 rs rs sg13_lv_pmos w=280u l=0.13u ng=56 m=1
+xnd3 rd3 vddd rs 0 sg13_lv_nmos w=280u l=0.13u ng=56 m=1
 xpd4 rd4 0 rs rs sg13_lv_pmos w=560u l=0.13u ng=112 m=1
+xnd4 rd4 vddd rs 0 sg13_lv_nmos w=560u l=0.13u ng=112 m=1
 vrg0 rg0 0 dc {vdd/2} ac 1
 vrg1 rg1 0 dc {vdd/2} ac 1
 vrg2 rg2 0 dc {vdd/2} ac 1
@@ -156,11 +160,11 @@ vbc1 bc1 0 dc 0 ac 1
 vbc2 bc2 0 dc 0 ac 1
 vbc3 bc3 0 dc 0 ac 1
 vbc4 bc4 0 dc 0 ac 1
-xbc0 bc0 0 cap_cmim w=8.57e-6 l=8.57e-6 m=1
-xbc1 bc1 0 cap_cmim w=8.57e-6 l=8.57e-6 m=2
-xbc2 bc2 0 cap_cmim w=8.57e-6 l=8.57e-6 m=4
-xbc3 bc3 0 cap_cmim w=8.57e-6 l=8.57e-6 m=8
-xbc4 bc4 0 cap_cmim w=8.57e-6 l=8.57e-6 m=16
+xbc0 bc0 0 cap_cmim w=8.78e-6 l=8.78e-6 m=1
+xbc1 bc1 0 cap_cmim w=8.78e-6 l=8.78e-6 m=2
+xbc2 bc2 0 cap_cmim w=8.78e-6 l=8.78e-6 m=4
+xbc3 bc3 0 cap_cmim w=8.78e-6 l=8.78e-6 m=8
+xbc4 bc4 0 cap_cmim w=8.78e-6 l=8.78e-6 m=16
 vbl0 bl0 0 dc 0 ac 1
 vbl1 bl1 0 dc 0 ac 1
 vbl2 bl2 0 dc 0 ac 1
