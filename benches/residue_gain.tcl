@@ -11,27 +11,29 @@ namespace eval residue_gain {
     variable periods 2
 }
 
-# Thermometer code held at `low` cells on, toggled up to `high` at 1 MHz. Cells from low+1
-# to high get the same 1 MHz pulse through 100 ohm.
+# Thermometer code held at `low` cells on, toggled up to `high` at 1 MHz. The register
+# outputs m and mb of cells low+1 to high get the same 1 MHz pulse through 100 ohm.
 proc residue_gain::code_sources {low high} {
     set lines {}
     for {set k 1} {$k <= 15} {incr k} {
         if {$k <= $low} {
-            lappend lines "vc$k c$k 0 pwl(0 0 20n {vddd})"
+            lappend lines "vm$k m$k 0 pwl(0 0 20n {vddd})\nvmb$k mb$k 0 0"
         } elseif {$k <= $high} {
-            lappend lines "vc$k c${k}_src 0 pulse(0 {vddd} 100n 100p 100p 500n 1u)\nrc$k c${k}_src c$k 100"
+            lappend lines "vm$k m${k}_src 0 pulse(0 {vddd} 100n 50p 50p 500n 1u)\nrm$k m${k}_src m$k 100"
+            lappend lines "vmb$k mb${k}_src 0 pulse({vddd} 0 100n 50p 50p 500n 1u)\nrmb$k mb${k}_src mb$k 100"
         } else {
-            lappend lines "vc$k c$k 0 0"
+            lappend lines "vm$k m$k 0 0\nvmb$k mb$k 0 pwl(0 0 20n {vddd})"
         }
+        lappend lines "ve$k e$k 0 0\nveb$k eb$k 0 pwl(0 0 20n {vddd})"
     }
     return [join $lines \n]
 }
 
-# The retimers see a 5 ns clock pulse every 250 ns, enough to pass each code change, so
-# the simulator takes long steps while nothing switches. The main DAC outputs are held at
-# vcm by voltage sources, whose currents are the main DAC level. R_in is read from a
-# replica of the integrator's input resistor with 50 mV across it, expanded last so that
-# the draws of the other instances are those of the plain residue path.
+# The register outputs are driven directly, so the simulator takes long steps while
+# nothing switches. The main DAC outputs are held at vcm by voltage sources, whose
+# currents are the main DAC level. Bias, lattice, subtractor and residue DAC are expanded
+# in the stage's order, so they draw the stage's die; the main DAC and a replica of the
+# integrator's input resistor with 50 mV across it follow.
 proc residue_gain::deck {name low high header netlist root} {
     variable period
     variable step
@@ -42,6 +44,7 @@ proc residue_gain::deck {name low high header netlist root} {
 .include $header
 .include $netlist
 .include $root/spice/dac.spice
+.include $root/spice/resdac.spice
 
 * supplies and references ramp up, so no operating point of the latches is needed
 vdda vdda 0 pwl(0 0 20n {vdd})
@@ -51,8 +54,6 @@ rcm vcm_src vcm 50
 ccm vcm 0 20p
 vrefsrc vref_src 0 pwl(0 0 20n 0.3)
 rref vref_src vref 1k
-vclk clk_src 0 pulse(0 {vddd} 50n 50p 50p 4.95n 250n)
-rclk clk_src clk 50
 [code_sources $low $high]
 
 * lattice input held at vcm through the summer's output impedance
@@ -85,18 +86,27 @@ cl_n resn 0 0.5p
 
 xbias vref ibn_int ibn_sum ibn_sub ibn_lad ibn_main ibn_eld ibn_res
 + ibp_lad ibp_main ibp_eld ibp_res vdda 0 bias
-vint ibn_int 0 0.5
-vsum ibn_sum 0 0.5
-vlad ibn_lad 0 0.5
-vplad vdda ibp_lad 0.55
-xclock clk clkc clkr clkrb vddd 0 clkbuf
-xdac c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 clkr clkrb
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
-+ mainp mainn eldp eldn sump sumn ibp_main ibp_eld ibp_res ibn_main ibn_eld ibn_res
-+ vdda vddd 0 dac
 xlattice yp yn latp latn sump sumn vcm dly0 dly1 dly2 dly3 dly4
 + gain0 gain1 gain2 gain3 gain4 vddd 0 lattice
 xsub latp latn sump sumn resp resn vcm ibn_sub vdda 0 subtractor
+xresdac m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
++ mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15
++ sump sumn ibp_res ibn_res vdda vddd 0 resdac
+xdac m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
++ mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15
++ e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15
++ eb1 eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13 eb14 eb15
++ mainp mainn eldp eldn ibp_main ibp_eld ibn_main ibn_eld vdda vddd 0 dac
+cwlp latp 0 30f
+cwln latn 0 30f
+cwrp resp 0 20f
+cwrn resn 0 20f
+
+* bias outputs of the blocks left out, held near the gate voltage of their diodes
+vint ibn_int 0 pwl(0 0 20n 0.5)
+vsum ibn_sum 0 pwl(0 0 20n 0.5)
+vlad ibn_lad 0 pwl(0 0 20n 0.5)
+vplad ibp_lad 0 pwl(0 0 20n {vdd-0.55})
 
 * input resistor replica
 vrin_a rin_a 0 pwl(0 0 20n {vdd/2+0.025})

@@ -33,20 +33,20 @@ C {sg13g2_pr/rppd.sym} 220 200 0 0 {name=R2 w=1e-6 l=15.09e-6 model=rppd body=vs
 C {lab_pin.sym} 220 170 0 0 {name=l11 lab=latn}
 C {lab_pin.sym} 220 230 0 0 {name=l12 lab=sumn}
 T {R_L main} 180 245 0 0 0.15 0.15 {}
-T {feedback 71.9 kohm parallel 0.221 pF: IG = 9.0 at 1 MHz against the measured main DAC level, pole 10 MHz} 0 330 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=R3 w=1e-6 l=279.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {feedback 73.3 kohm parallel 0.217 pF: IG = 9.0 at 1 MHz against the measured main DAC level, pole 10 MHz} 0 330 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=R3 w=1e-6 l=284.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 420 0 0 {name=l13 lab=sump}
 C {lab_pin.sym} 0 480 0 0 {name=l14 lab=outp}
 T {R_f} -40 495 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 220 450 0 0 {name=R4 w=1e-6 l=279.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 450 0 0 {name=R4 w=1e-6 l=284.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 420 0 0 {name=l15 lab=sumn}
 C {lab_pin.sym} 220 480 0 0 {name=l16 lab=outn}
 T {R_f} 180 495 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 440 450 0 0 {name=C1 model=cap_cmim w=12.10e-6 l=12.10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 450 0 0 {name=C1 model=cap_cmim w=11.99e-6 l=11.99e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 440 420 0 0 {name=l17 lab=sump}
 C {lab_pin.sym} 440 480 0 0 {name=l18 lab=outp}
 T {C_f, bottom plate on the output} 400 495 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 660 450 0 0 {name=C2 model=cap_cmim w=12.10e-6 l=12.10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 450 0 0 {name=C2 model=cap_cmim w=11.99e-6 l=11.99e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 660 420 0 0 {name=l19 lab=sumn}
 C {lab_pin.sym} 660 480 0 0 {name=l20 lab=outn}
 T {C_f} 620 495 0 0 0.15 0.15 {}
