@@ -8,6 +8,7 @@ set root [pwd]
 set dir [spicerun::env SIGNOFF_DIR]
 set header [spicerun::env SIGNOFF_HEADER]
 set netlist [spicerun::env SIGNOFF_NETLIST]
+replay::snapshot $dir
 set corner [spicerun::env SIGNOFF_CORNER]
 
 set codes [trimtable::lookup [trimtable::read $root/benches/trim_codes.tsv] $corner none \

@@ -8,6 +8,7 @@ set root [pwd]
 set dir [spicerun::env SIGNOFF_DIR]
 set header [spicerun::env SIGNOFF_HEADER]
 set netlist [spicerun::env SIGNOFF_NETLIST]
+replay::snapshot $dir
 
 # residue path alone, divided by the main DAC level measured in the same run
 source [file join [file dirname [info script]] residue_gain.tcl]

@@ -9,6 +9,7 @@ source [file join [file dirname [info script]] .. tcl trimtable.tcl]
 set dir [spicerun::env SIGNOFF_DIR]
 set header [spicerun::env SIGNOFF_HEADER]
 set netlist [spicerun::env SIGNOFF_NETLIST]
+replay::snapshot $dir
 set corner [spicerun::env SIGNOFF_CORNER]
 set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : "none"}]
 set overrides [replay::trim_point]

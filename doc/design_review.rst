@@ -113,10 +113,12 @@ project, and says plainly where that bench does not exist yet.
        in y that the lattice sees. Trimming at 40% duty and running at 60% adds
        -25.6 dBFS of leakage.
      - blocks leakage
-     - The clk pin carries a duty-cycle range in the datasheet, and the leakage
-       budget a duty term. A trim bench that trims at one end and measures at the other
-       is to be added with the model-driven trim.
-     - Not run yet, listed in signoff/pending.
+     - The clk pin is specified at 50 +- 2% duty, and the leakage budget carries a
+       -42 dB duty term.
+     - ``make duty`` runs the ``duty`` bench: the whole stage at typical with the trimmed
+       codes held and the clock at 48% and 52%. It needs the trim table, which has not
+       been made on the present netlists, so it has not been run (listed in
+       signoff/pending).
    * - R3
      - Model and transistors are compared at the trimmed null, where both readings are
        mostly quantization error with different sequences, so a correct model can miss
@@ -125,3 +127,132 @@ project, and says plainly where that bench does not exist yet.
      - The comparison replays the transistor run's q and y through the model's residue
        path, so both fits hold the same quantization error, at both comparison points.
      - Not built yet (model), listed in signoff/pending.
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was read as a designer would at a design review, with
+block operating points, lattice sweeps, retimer transients and one whole-stage transient.
+Each finding is a failing case seen in simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The quantizer gain in the stage is 0.90, not 1.5, so the lattice path carries
+       1.67 times the DAC path's signal and the residue clips at 1.13 V.
+     - blocks leakage and IG headroom
+     - A resistively loaded preamplifier ahead of each StrongARM isolates y and the
+       taps from the latch.
+     - ``quantizer`` bench with the real summer, bias block and clock buffer prints the
+       15 thresholds, ``kq`` and its drift from the trim point. ``function`` bench prints
+       the stage-level ``kq`` and ``kq_error``.
+   * - F2
+     - Every mirror from the V-to-I device to the DAC units runs at its own drain
+       voltage, so I_u x R_in sits 4.3 to 10% low and the ELD-to-main ratio drifts 7.4%.
+     - costs the function margin, moves k_e
+     - Cascoded bias outputs, drain-equalised DAC replicas and ladder mirrors, and a
+       two-stage error amplifier in the V-to-I loop.
+     - ``dac`` bench on the real bias block prints ``iu_rin_error_pct`` and the ELD,
+       residue and ladder ratio errors at the corner and at its trim point.
+   * - F3
+     - The inter-stage gain is divided by the nominal DAC level, so a unit-current error
+       that cancels in the true IG reads as a gain error.
+     - blocks IG
+     - IG is the fitted 1 MHz fundamental of the residue over the main DAC level
+       measured in the same run (Delta I_main x R_in), and R_f is re-centred.
+     - ``trim`` bench prints ``ig_vv`` from ``benches/residue_gain.tcl``.
+   * - F4
+     - NMOS trim switches with 0.57 V of gate drive are 25% of their branch at slow.
+     - blocks leakage at slow
+     - Switches sized for the 2% rule at every corner, with their drift under 0.3%.
+     - ``lattice`` bench prints the 6.2 MHz transfer with real switches against ideal
+       ones at the corner and at its trim point.
+   * - F5
+     - The frozen-stage .noise needs an operating point of bistable latches.
+     - blocks the noise row
+     - .noise of each path with its real loads: the integrator, main and ELD DACs,
+       summer and bias block read at x; summer and ELD DAC read at y; the residue path
+       read at the residue pins. Noise at y and in the residue path is shaped by NTF1
+       through a bench differentiator.
+     - ``noise`` bench at 85 C, with each group printed and the DAC gate-line term at
+       full-scale code.
+   * - F6
+     - A whole-stage microsecond costs 909 to 990 CPU seconds and CI took 55 minutes.
+     - blocks CI
+     - Retimers of two dynamic latches fed by both comparator outputs (16 devices from
+       34), DAC cells without drivers (3 devices from 7), a 0.5 ns step cap.
+     - ``function`` bench prints ``cpu_s_per_us``. ``.ci/run`` prints its wall time and
+       the CPU time of every process of the check.
+   * - F7
+     - A transistor trim search costs a whole-stage run per measurement.
+     - blocks the leakage rows
+     - Replay: one whole-stage run at the trim point records y and the register outputs,
+       and each measurement simulates the residue path alone. A generated code table
+       carries a checksum of every netlist the codes depend on.
+     - ``make trim`` (``trim_search`` bench) prints the mismatch-only figure of both decks
+       and the replay's phasor error at codes 16 and 16. The ``trim`` bench refuses codes
+       whose checksum differs and prints ``replay_error_db`` at the held codes.
+   * - F8
+     - The start-up transient lost its time step on vdda at tt.
+     - blocks startup
+     - With the bias block and retimers of the second cut the transient runs through at
+       tt; the cause in the first cut was not isolated.
+     - ``startup`` row at every corner.
+   * - F9
+     - Three loop benches found their operating points only by the transient fallback.
+     - misleads seven loop rows
+     - A DC path and a converged operating point in every loop bench.
+     - Loop benches without signoff's fallback note.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - A cal sequence injected at y cancels in the residue and tells the LMS nothing.
+     - blocks DR
+     - The cal pin is to shift all 15 thresholds together by about a sixteenth of an LSB.
+     - Not built yet (model and logic), listed in signoff/pending.
+   * - V2
+     - A replay or block deck with the same seed draws another die than the whole stage.
+     - misleads leakage_mismatch
+     - Bias, lattice, subtractor, residue DAC and quantizer are expanded first, in that
+       order, in the stage and in every replay. Both decks print a figure of the draw
+       alone (the rsh draws of the lattice arms, R_L and R_f), which must agree, and the
+       replay is checked as a phasor.
+     - ``trim_search`` and ``trim`` benches print ``mismatch_draw`` and
+       ``replay_error_db``, and fail when the draws differ.
+   * - V3
+     - CI needs about 24 us of whole-stage transients.
+     - blocks the CI limit on a small machine
+     - CI budget as runs x us x rate, transients from a supply ramp with uic.
+     - ``function`` bench ``cpu_s_per_us``; ``.ci/run`` CPU total.
+   * - V4
+     - k_q drift from the trim point enters the leakage one for one, and the ladder
+       current was not held to the DAC units.
+     - blocks leakage at slow and fast
+     - Ladder string of R_in units, ladder mirrors drain-equalised, k_q drift held to
+       +-0.7%.
+     - ``quantizer`` bench prints ``kq_drift_pct``; ``dac`` bench prints
+       ``ladder_ratio_error_pct``.
+   * - V5
+     - Noise on the DAC units' shared gate line multiplies the signal.
+     - misleads noise and DR
+     - Gate line filtered (2.5 kOhm and 2 pF into the units' gates).
+     - ``noise`` bench prints ``dac_line_full_scale_uv`` against ``dac_unit_own_uv``. The
+       tenth-of-a-unit target is not met (signoff/pending).

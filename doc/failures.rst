@@ -4,10 +4,11 @@ Design failures
 Each entry is a failure met while the stage was designed, with its cause and the fix.
 Limits missed after three recorded attempts are listed with their best figure in
 signoff/pending until the whole specification is built. Every figure here comes from a
-simulation of the schematic netlists, not of an extracted layout. Figures marked "CI
-run" come from `.ci/run` on a clean clone of commit 145edc8. The others come from
-`signoff sim` runs of the block's own bench made while the failure was being fixed, and
-those runs are not kept.
+simulation of the schematic netlists, not of an extracted layout. In the first-cut
+sections, figures marked "CI run" come from `.ci/run` on a clean clone of commit
+145edc8. The others come from `signoff sim` runs of the block's own bench made while the
+failure was being fixed, and those runs are not kept. The second-cut section says which
+run each figure comes from.
 
 Bias
 ----
@@ -200,3 +201,63 @@ Noise bench operating point at tt (open)
    and then lost it in the op that .noise repeats (the transient operating point ran
    out of time step). Each op of the frozen stage takes about 14 CPU minutes, so the two
    decks with two ops each also come close to the bench's 60 minutes.
+
+Second cut
+----------
+
+Figures in this section come from ``signoff sim`` runs of the named bench on the
+working tree of the commit that carries the fix, or from ngspice runs of copies of the
+function deck where a solver setting was compared, as each entry says.
+
+Retimer node renamed by a parameter
+   The fifteen retimers were first gathered in one subcircuit with 109 ports. In its
+   instance line ngspice replaced the node vddd by the parameter of the same name, so
+   every retimer output stage had no supply, the register outputs sat near 0.4 V and the
+   loop ran open (x swinging rail to rail). The listing showed the node as
+   ``xstage.{vddd}``. The retimers are now instantiated one by one in the stage netlist,
+   and no instance line carries more than about 70 nodes.
+
+Trapezoidal integration lost the step
+   A 450 ns copy of the function deck with method=trap stopped at 40 ns, in the supply
+   ramp. Gear stays.
+
+Step cap
+   On 450 ns copies of the function deck at typical, a 0.5 ns step cap cost 19% less CPU
+   than 0.2 ns and gave the same 42 decided codes; a 2 ns cap moved several codes. Over
+   the whole function bench (990 ns, copies of the deck run outside signoff on commit
+   c06e090) the 0.5 ns cap moved the tone error from 0.332 to 0.339 dB and the fitted
+   k_q from 0.921 to 0.924, inside its 0.008 standard error, at 474 instead of 558 CPU
+   seconds per simulated microsecond. The whole-stage decks use 0.5 ns.
+
+Noise bench read the summer and residue path without shaping
+   The first per-path noise bench multiplied each path's band-integrated noise by 0.227,
+   the in-band rms of NTF1 for white noise, which overstates flicker-dominated sources
+   (eld_summer read 37 uV at fast instead of 25). The bench now reads y and the residue
+   through an ideal bench differentiator (|H| = 2 pi f Ts, 0.6% over 2 sin(pi f/fs) at
+   the band edge), so every device's spectrum is shaped before it is integrated.
+
+Noise bench operating point by secant
+   Balancing the held DAC code with a secant on the input dc left x railed at
+   -1.15 V when the first step saturated the integrator. A bench servo (x through 1 GOhm
+   into 1 F, back to the input) now holds x at zero with no effect in the analysis band.
+
+Integrator OTA noise 30 uV
+   The flicker noise of the first-stage PMOS loads set most of it. Lengthening the loads
+   to 1.5 um at the same W/L moved their threshold and the CMFB could not hold the
+   common mode (357 mV off). At 1 um and twice the width the CMFB control node slowed and
+   the common-mode margin fell to 2 degrees. A larger input pair (80 um / 1 um) alone gave
+   26.7 uV. With 1.5 kOhm source degeneration on the loads (4.5 kOhm on the CMFB diodes)
+   it reads 16.4 uV at fast and 85 C, but the common-mode margin at typical fell to
+   41.8 degrees with the original CMFB pair and to 49.8 degrees with a narrower one,
+   which left 50 mV of output common-mode offset.
+
+Trim search read levels edited during its run
+   The first trim search (on the first-cut quantizer, at typical) included the levels
+   above the leaf cells from the working tree. Its replay at codes 16 and 16 read
+   -10.55 dBFS at the start of the search and -10.06 dBFS at its end, because the DAC
+   levels had been reworked in the tree meanwhile; a rerun of the last deck gave -10.06
+   again, so the replay itself is repeatable. The benches that write replay decks now copy
+   the levels and the stage fixture into their run folder first, and the decks and the
+   checksum read the copies. That search gave a replay error of -63.4 dB under the tone
+   at codes 16 and 16 (the limit is -50 dB) and ended after 9 measurements; its codes
+   belong to the first cut and are not kept.

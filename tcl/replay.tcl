@@ -12,11 +12,35 @@ namespace eval replay {
     variable cycles [expr {127.0 / 2048}]
     variable applied [expr {0.5 * 10 ** (-2 / 20.0)}]
     variable levels {integrator summer quantizer dac resdac stage}
+    variable source {}
 
     # rppd devices of the residue path whose mismatch draw both decks print
     variable drawn {
         xlattice.xr1.nr1 xlattice.xr2.nr1 xsub.xr1.nr1 xsub.xr2.nr1 xsub.xr3.nr1 xsub.xr4.nr1
     }
+}
+
+# Copies the levels above the leaf cells and the stage fixture into the run folder, and
+# every deck and the checksum read those copies. A search runs for an hour, and a level
+# edited in the tree meanwhile must not reach its later decks.
+proc replay::snapshot {dir} {
+    variable root
+    variable levels
+    variable source
+    set source [file join $dir levels]
+    file mkdir $source
+    foreach name $levels {
+        file copy -force $root/spice/$name.spice $source/$name.spice
+    }
+    file copy -force $root/benches/stage_fixture.spice $source/stage_fixture.spice
+}
+
+proc replay::level {name} {
+    variable source
+    if {$source eq {}} {
+        error "replay: no snapshot of the levels (call replay::snapshot first)"
+    }
+    return [file join $source $name.spice]
 }
 
 proc replay::stop_time {} {
@@ -63,7 +87,7 @@ proc replay::stage_deck {path header netlist dly gain {overrides ""} {duty 0.5}}
     variable cycles
     set includes ""
     foreach name $levels {
-        append includes ".include $root/spice/$name.spice\n"
+        append includes ".include [level $name]\n"
     }
     set saves {}
     set columns {v(resp,resn)}
@@ -75,7 +99,7 @@ proc replay::stage_deck {path header netlist dly gain {overrides ""} {duty 0.5}}
     spicerun::write $path "whole stage at the band-edge tone, codes $dly and $gain
 .include $header
 $overrides.include $netlist
-$includes.include $root/benches/stage_fixture.spice
+$includes.include [level stage_fixture]
 .param ts=$ts tstart=$tstart clocked=1 ramped=1 udc=0 dlycode=$dly gaincode=$gain duty=$duty
 .param ftone=[expr {$cycles / $ts}] amplitude={0.5*10**(-2/20)/2}
 .option method=gear reltol=1e-3
@@ -165,7 +189,7 @@ proc replay::path_deck {path header netlist drive dly gain {overrides ""}} {
     spicerun::write $path "residue path replay, codes $dly and $gain
 .include $header
 $overrides.include $netlist
-.include $root/spice/resdac.spice
+.include [level resdac]
 
 vdda vdda_src 0 pwl(0 0 20n {vdd})
 rdda vdda_src vdda 0.5
@@ -287,8 +311,8 @@ proc replay::checksum {netlist corner seed} {
     variable levels
     set text "$corner $seed\n"
     set files [list $netlist]
-    foreach name $levels { lappend files $root/spice/$name.spice }
-    lappend files $root/benches/stage_fixture.spice
+    foreach name $levels { lappend files [level $name] }
+    lappend files [level stage_fixture]
     foreach file $files {
         foreach line [split [spicerun::slurp $file] \n] {
             set line [string trim $line]
