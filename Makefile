@@ -3,7 +3,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist test stage check trim duty crossed clean
+.PHONY: all setup netlist test stage check trim duty crossed layout clean
 all: netlist
 
 setup:
@@ -50,6 +50,17 @@ crossed: netlist
 	@for bench in $(CROSSED_BENCHES); do \
 	    signoff sim signoff/crossed/crossed.toml $$bench --out build/crossed/$$bench || exit 1; \
 	done
+
+# the residue path drawn in Magic; Magic leaves EXTBlock out of the GDS, so it is added after
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/lattice.gds
+
+build/layout/lattice.gds: layout/residue_path.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/residue_path.tcl > build/layout/magic.log 2>&1
+	@grep '^lattice:' build/layout/magic.log || { grep -i error build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 clean:
 	rm -rf build
