@@ -53,13 +53,15 @@ crossed: netlist
 
 # the residue path drawn in Magic; Magic leaves EXTBlock out of the GDS, so it is added after
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/lattice.gds
+layout: build/layout/subtractor.gds
 
-build/layout/lattice.gds: layout/residue_path.tcl layout/extblock.py
+build/layout/subtractor.gds: layout/residue_path.tcl layout/extblock.py
 	@mkdir -p build/layout
-	rm -f $@
+	rm -f build/layout/lattice.gds $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/residue_path.tcl > build/layout/magic.log 2>&1
-	@grep '^lattice:' build/layout/magic.log || { grep -i error build/layout/magic.log; exit 1; }
+	@grep '^drawn' build/layout/magic.log
+	@grep -q '^drawn subtractor' build/layout/magic.log || { grep -i error build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/lattice.gds
 	$(PYTHON_EXE) layout/extblock.py $@
 
 clean:

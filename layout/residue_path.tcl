@@ -6,7 +6,7 @@
 set outdir [file normalize build/layout]
 file mkdir $outdir
 cd $outdir
-# a residue_top.mag left by an earlier run would be loaded under the new cells
+# .mag files left by an earlier run would be loaded under the new cells
 foreach old [glob -nocomplain *.mag] {file delete $old}
 
 proc snap {v} {
@@ -41,7 +41,7 @@ proc child_label {def name} {
     load $def
     findlabel $name
     set b [box values]
-    load residue_top
+    load $::top_cell
     return [list [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}] [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]]
 }
 
@@ -57,7 +57,7 @@ proc generate {kind params} {
     load $def
     select top cell
     set cb [box values]
-    load residue_top
+    load $::top_cell
     set item($inst,def) $def
     set item($inst,llx) [lindex $cb 0]
     set item($inst,lly) [lindex $cb 1]
@@ -81,7 +81,7 @@ proc local {inst xy} {
     return [list [expr {[lindex $xy 0] - $item($inst,llx)}] [expr {[lindex $xy 1] - $item($inst,lly)}]]
 }
 
-# finger pitch of the generator at l = 0.13 um
+# ring side of the generator's guard ring from the outer strip
 set finger_pitch 0.51
 
 proc mos {kind w l nf d g s b} {
@@ -106,20 +106,25 @@ proc mos {kind w l nf d g s b} {
         add_pin $inst $b [expr {$xs + $finger_pitch}] $ys m1 0.29 0.36 up s
     } else {
         lassign [local $inst [child_label $def D0]] x0 yc
+        lassign [local $inst [child_label $def S1]] x1 y1
+        set pitch [expr {$x1 - $x0}]
         if {$yg < $yc} {set yg [expr {2 * $yc - $yg}]}
-        set xn [expr {$x0 + $nf * $finger_pitch}]
+        set xn [expr {$x0 + $nf * $pitch}]
+        # straps a quarter finger off the centre line on narrow fingers
+        set offset [expr {min(0.9, $wf / 4.0)}]
+        set strap [expr {min(0.8, $wf / 2.0 - 0.5)}]
         # drain strap above the centre line, source strap below
         for {set i 0} {$i <= $nf} {incr i} {
-            set x [expr {$x0 + $i * $finger_pitch}]
-            set y [expr {$i % 2 == 0 ? $yc + 0.9 : $yc - 0.9}]
+            set x [expr {$x0 + $i * $pitch}]
+            set y [expr {$i % 2 == 0 ? $yc + $offset : $yc - $offset}]
             lappend item($inst,extra) [list via1 $x $y 0.26 0.36]
         }
-        foreach y [list [expr {$yc + 0.9}] [expr {$yc - 0.9}]] {
-            lappend item($inst,extra) [list metal2 [expr {($x0 + $xn) / 2.0}] $y [expr {$xn - $x0 + 0.26}] 0.8]
+        foreach y [list [expr {$yc + $offset}] [expr {$yc - $offset}]] {
+            lappend item($inst,extra) [list metal2 [expr {($x0 + $xn) / 2.0}] $y [expr {$xn - $x0 + 0.26}] $strap]
         }
-        add_pin $inst $d $x0 [expr {$yc + 0.9}] m2 0.29 0.29 up n
-        add_pin $inst $s [expr {$x0 + $finger_pitch}] [expr {$yc - 0.9}] m2 0.29 0.29 down s
-        add_pin $inst $g [expr {$xn - $finger_pitch / 2.0}] $yg m1 0.29 0.21 up n
+        add_pin $inst $d $x0 [expr {$yc + $offset}] m2 0.29 0.29 up n
+        add_pin $inst $s $x1 [expr {$yc - $offset}] m2 0.29 0.29 down s
+        add_pin $inst $g [expr {$xn - $pitch / 2.0}] $yg m1 0.29 0.21 up n
         add_pin $inst $b [expr {$xn + $finger_pitch}] $yc m1 0.29 0.36 down s
     }
     return $inst
@@ -150,6 +155,27 @@ proc cmim {bottom top} {
     set item($inst,top) $top
     lappend item($inst,extra) [list metal5 $xc 0.5 0.6 0.8]
     add_pin $inst $bottom $xc 0.3 m5 0.29 0.29 down s
+    return $inst
+}
+
+# cmim with its own TopMetal1 drop at its right
+proc cmim_drop {size top bottom} {
+    global item
+    set inst [generate cap_cmim [list w $size l $size m 1]]
+    set plate $item($inst,width)
+    set xc [expr {$plate / 2.0}]
+    set yc [expr {0.8 + $item($inst,height) / 2.0}]
+    set xd [expr {$plate + 1.6}]
+    set item($inst,drop) 0.8
+    set item($inst,height) [expr {$item($inst,height) + 0.8}]
+    set item($inst,width) [expr {$plate + 3.2}]
+    set item($inst,top) $top
+    lappend item($inst,extra) [list metal5 $xc 0.5 0.6 0.8] \
+        [list metal6 [expr {($xc + $xd + 1.0) / 2.0}] $yc [expr {$xd + 1.0 - $xc}] 2.0] \
+        [list metal5 $xd [expr {$yc - 0.9}] 1.2 3.2] \
+        [list via5 $xd $yc 0.62 0.62]
+    add_pin $inst $bottom $xc 0.3 m5 0.29 0.29 down s
+    add_pin $inst $top $xd [expr {$yc - 2.0}] m5 0.29 0.29 down s
     return $inst
 }
 
@@ -193,8 +219,284 @@ proc dummy_rppd {l} {
     return [rppd $l vss vss]
 }
 
-load residue_top
+# placement and routing of the rows of the current top cell
+proc route {} {
+    uplevel #0 {
+        foreach name {row_height row_width net_channels spine_x track_of track_count channel_y row_y track_span} {
+            unset -nocomplain $name
+        }
+        # horizontal placement
+        set spacer_width 2.4
+        proc place_row {r offset} {
+            global rows item spacer_width row_height row_width
+            lassign [lindex $rows $r] gap insts
+            set x $offset
+            set height 0.0
+            foreach inst $insts {
+                if {$inst eq "spacer"} {
+                    set x [expr {$x + $spacer_width + $gap}]
+                    continue
+                }
+                set item($inst,x) $x
+                set item($inst,row) $r
+                set x [expr {$x + $item($inst,width) + $gap}]
+                if {$item($inst,height) > $height} {set height $item($inst,height)}
+            }
+            set row_height($r) $height
+            set row_width($r) $x
+        }
+
+        # pins of channel c: row c drops into it and row c - 1 rises into it
+        proc channel_pins {c} {
+            global rows item row_count
+            set pins {}
+            foreach r [list [expr {$c - 1}] $c] dir {up down} {
+                if {$r < 0 || $r >= $row_count} continue
+                foreach inst [lindex [lindex $rows $r] 1] {
+                    if {$inst eq "spacer"} continue
+                    foreach pin $item($inst,pins) {
+                        lassign $pin net x y layer padw padh pdir grow
+                        if {$pdir eq $dir} {lappend pins [list $net [expr {$item($inst,x) + $x}] $dir]}
+                    }
+                }
+            }
+            return $pins
+        }
+
+        # pairs of nets whose stubs share a column: the rising one must end on the lower track
+        proc constraints {pins} {
+            set pairs {}
+            foreach fall $pins {
+                lassign $fall fnet fx fdir
+                if {$fdir ne "down"} continue
+                foreach rise $pins {
+                    lassign $rise rnet rx rdir
+                    if {$rdir ne "up" || $rnet eq $fnet} continue
+                    if {abs($fx - $rx) < 0.6} {lappend pairs [list $fnet $rnet]}
+                }
+            }
+            return [lsort -unique $pairs]
+        }
+
+        # order nodes so that every pair {upper lower} puts lower first; empty on a cycle
+        proc topological {nodes pairs} {
+            foreach n $nodes {set below($n) {}}
+            foreach pair $pairs {
+                lassign $pair upper lower
+                if {[lsearch $below($upper) $lower] < 0} {lappend below($upper) $lower}
+            }
+            set order {}
+            set left $nodes
+            while {[llength $left] > 0} {
+                set found ""
+                foreach n $left {
+                    set ready 1
+                    foreach u $below($n) {if {[lsearch $order $u] < 0} {set ready 0; break}}
+                    if {$ready} {set found $n; break}
+                }
+                if {$found eq ""} {return {}}
+                lappend order $found
+                set left [lsearch -all -inline -not -exact $left $found]
+            }
+            return $order
+        }
+
+        proc nets_of {pins} {
+            set nets {}
+            foreach pin $pins {lappend nets [lindex $pin 0]}
+            return [lsort -unique $nets]
+        }
+
+        set row_count [llength $rows]
+        place_row 0 0.0
+        # each row is slid until no two nets need each other's track below their own
+        for {set r 1} {$r < $row_count} {incr r} {
+            set done 0
+            for {set step 0} {$step < 40 && !$done} {incr step} {
+                place_row $r [expr {$step * 0.1}]
+                set pins [channel_pins $r]
+                if {[llength [topological [nets_of $pins] [constraints $pins]]] == [llength [nets_of $pins]]} {set done 1}
+            }
+            if {!$done} {error "row $r: no offset frees its stubs"}
+        }
+
+        array set net_channels {}
+        for {set c 0} {$c <= $row_count} {incr c} {
+            foreach net [nets_of [channel_pins $c]] {lappend net_channels($net) $c}
+        }
+
+        set spine_nets {}
+        foreach net [lsort [array names net_channels]] {
+            if {[llength $net_channels($net)] > 1 || [lsearch $ports $net] >= 0} {lappend spine_nets $net}
+        }
+        # ports first so that their spines lie next to the devices
+        set ordered {}
+        foreach net $ports {if {[lsearch $spine_nets $net] >= 0} {lappend ordered $net}}
+        foreach net $spine_nets {if {[lsearch $ordered $net] < 0} {lappend ordered $net}}
+        array set spine_x {}
+        set index 0
+        foreach net $ordered {
+            set spine_x($net) [expr {-2.0 - $index * $spine_pitch}]
+            incr index
+        }
+
+        # tracks: left-edge packing in the order that the column constraints allow; a channel
+        # whose packed tracks would cross falls back to one track for each net
+        array set track_of {}
+        for {set c 0} {$c <= $row_count} {incr c} {
+            set pins [channel_pins $c]
+            set nets [nets_of $pins]
+            set pairs [constraints $pins]
+            foreach pin $pins {
+                lassign $pin net x dir
+                if {![info exists lo($net)]} {set lo($net) $x; set hi($net) $x}
+                if {$x < $lo($net)} {set lo($net) $x}
+                if {$x > $hi($net)} {set hi($net) $x}
+            }
+            set spans {}
+            foreach net $nets {
+                if {[info exists spine_x($net)]} {set lo($net) $spine_x($net)}
+                lappend spans [list $net $lo($net) $hi($net)]
+            }
+            set spans [lsort -real -index 1 $spans]
+            set track_end {}
+            foreach span $spans {
+                lassign $span net a b
+                set placed -1
+                for {set t 0} {$t < [llength $track_end]} {incr t} {
+                    if {[lindex $track_end $t] + 1.0 < $a} {set placed $t; break}
+                }
+                if {$placed < 0} {
+                    set placed [llength $track_end]
+                    lappend track_end $b
+                } else {
+                    lset track_end $placed $b
+                }
+                set raw($net) $placed
+            }
+            set track_pairs {}
+            set clash 0
+            foreach pair $pairs {
+                lassign $pair upper lower
+                if {$raw($upper) == $raw($lower)} {set clash 1}
+                lappend track_pairs [list $raw($upper) $raw($lower)]
+            }
+            set tracks {}
+            for {set t 0} {$t < [llength $track_end]} {incr t} {lappend tracks $t}
+            set order [expr {$clash ? {} : [topological $tracks $track_pairs]}]
+            if {[llength $order] == [llength $tracks]} {
+                foreach net $nets {set track_of($c,$net) [lsearch $order $raw($net)]}
+                set track_count($c) [llength $tracks]
+            } else {
+                set order [topological $nets $pairs]
+                foreach net $nets {set track_of($c,$net) [lsearch $order $net]}
+                set track_count($c) [llength $nets]
+            }
+            unset -nocomplain lo hi raw
+        }
+
+        # vertical placement
+        set y 0.0
+        for {set c 0} {$c <= $row_count} {incr c} {
+            set channel_y($c) $y
+            set y [expr {$y + 2 * $channel_margin + max(1, $track_count($c)) * $track_pitch}]
+            if {$c < $row_count} {
+                set row_y($c) $y
+                set y [expr {$y + $row_height($c)}]
+            }
+        }
+        set top_y $y
+        select clear
+
+        proc track_y {c t} {
+            global channel_y channel_margin track_pitch
+            return [expr {$channel_y($c) + $channel_margin + ($t + 0.5) * $track_pitch}]
+        }
+
+        # devices
+        foreach spec $rows {
+            foreach inst [lindex $spec 1] {
+                if {$inst eq "spacer"} continue
+                set x0 $item($inst,x)
+                set y0 $row_y($item($inst,row))
+                if {$item($inst,def) ne ""} {
+                    select cell $inst
+                    move to [snap $x0] [snap [expr {$y0 + $item($inst,drop)}]]
+                }
+                foreach shape $item($inst,extra) {
+                    lassign $shape layer x y w h
+                    centred $layer [expr {$x0 + $x}] [expr {$y0 + $y}] $w $h
+                }
+            }
+        }
+        select clear
+
+        # pins, stubs and tracks
+        set stack(m1) {via1 via2}
+        set stack(m2) {via2}
+        set stack(m5) {via4 via3}
+        set between(m1) metal2
+        set between(m5) metal4
+        array set track_span {}
+        foreach spec $rows {
+            foreach inst [lindex $spec 1] {
+                if {$inst eq "spacer"} continue
+                set r $item($inst,row)
+                foreach pin $item($inst,pins) {
+                    lassign $pin net x y layer padw padh dir grow
+                    set px [snap [expr {$item($inst,x) + $x}]]
+                    set py [snap [expr {$row_y($r) + $y}]]
+                    foreach via $stack($layer) {centred $via $px $py $padw $padh}
+                    if {[info exists between($layer)]} {
+                        set sign [expr {$grow eq "n" ? 1.0 : -1.0}]
+                        set edge [expr {$py - $sign * $padh / 2.0}]
+                        rect $between($layer) [expr {$px - $padw / 2.0}] $edge [expr {$px + $padw / 2.0}] [expr {$edge + $sign * 0.6}]
+                    }
+                    set c [expr {$dir eq "up" ? $r + 1 : $r}]
+                    set ty [snap [track_y $c $track_of($c,$net)]]
+                    rect metal3 [expr {$px - $stub_width / 2.0}] [expr {min($py, $ty)}] [expr {$px + $stub_width / 2.0}] [expr {max($py, $ty)}]
+                    centred via3 $px $ty 0.29 0.29
+                    set key "$c,$net"
+                    if {![info exists track_span($key)]} {
+                        set track_span($key) [list $px $px]
+                        if {[info exists spine_x($net)]} {set track_span($key) [list $spine_x($net) $px]}
+                    }
+                    lassign $track_span($key) a b
+                    set track_span($key) [list [expr {min($a, $px)}] [expr {max($b, $px)}]]
+                }
+            }
+        }
+        foreach key [array names track_span] {
+            lassign [split $key ,] c net
+            lassign $track_span($key) a b
+            set ty [snap [track_y $c $track_of($c,$net)]]
+            rect metal4 [expr {$a - 0.15}] [expr {$ty - $track_width / 2.0}] [expr {$b + 0.15}] [expr {$ty + $track_width / 2.0}]
+            if {[info exists spine_x($net)]} {centred via3 $spine_x($net) $ty 0.3 0.3}
+        }
+
+        # spines and port labels
+        foreach net $ordered {
+            set ys {}
+            foreach c $net_channels($net) {lappend ys [snap [track_y $c $track_of($c,$net)]]}
+            set ys [lsort -real $ys]
+            set x [snap $spine_x($net)]
+            # at least 1 um long, above Metal3's minimum area
+            rect metal3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.5}]
+            if {[lsearch $ports $net] >= 0} {
+                set ly [lindex $ys 0]
+                box [snap [expr {$x - 0.15}]] [snap [expr {$ly - 0.15}]] [snap [expr {$x + 0.15}]] [snap [expr {$ly + 0.15}]]
+                label $net c metal3
+                port make
+            }
+        }
+    }
+}
+
+# lattice
+set top_cell lattice
+load $top_cell
 set rows {}
+set ports {inp inn outp outn sump sumn vcm dly0 dly1 dly2 dly3 dly4 gain0 gain1 gain2 gain3 gain4 vddd vss}
 
 # cmim array: columns alternate top plates N P P N, and every bottom net is placed in
 # point-symmetric pairs about the centre of its own half
@@ -343,270 +645,7 @@ foreach bit {0 1 2 3 4} {
 lappend row [dummy_rppd 65.0]
 lappend rows [list 1.1 $row]
 
-# horizontal placement
-set spacer_width 2.4
-proc place_row {r offset} {
-    global rows item spacer_width row_height row_width
-    lassign [lindex $rows $r] gap insts
-    set x $offset
-    set height 0.0
-    foreach inst $insts {
-        if {$inst eq "spacer"} {
-            set x [expr {$x + $spacer_width + $gap}]
-            continue
-        }
-        set item($inst,x) $x
-        set item($inst,row) $r
-        set x [expr {$x + $item($inst,width) + $gap}]
-        if {$item($inst,height) > $height} {set height $item($inst,height)}
-    }
-    set row_height($r) $height
-    set row_width($r) $x
-}
-
-# pins of channel c: row c drops into it and row c - 1 rises into it
-proc channel_pins {c} {
-    global rows item row_count
-    set pins {}
-    foreach r [list [expr {$c - 1}] $c] dir {up down} {
-        if {$r < 0 || $r >= $row_count} continue
-        foreach inst [lindex [lindex $rows $r] 1] {
-            if {$inst eq "spacer"} continue
-            foreach pin $item($inst,pins) {
-                lassign $pin net x y layer padw padh pdir grow
-                if {$pdir eq $dir} {lappend pins [list $net [expr {$item($inst,x) + $x}] $dir]}
-            }
-        }
-    }
-    return $pins
-}
-
-# pairs of nets whose stubs share a column: the rising one must end on the lower track
-proc constraints {pins} {
-    set pairs {}
-    foreach fall $pins {
-        lassign $fall fnet fx fdir
-        if {$fdir ne "down"} continue
-        foreach rise $pins {
-            lassign $rise rnet rx rdir
-            if {$rdir ne "up" || $rnet eq $fnet} continue
-            if {abs($fx - $rx) < 0.6} {lappend pairs [list $fnet $rnet]}
-        }
-    }
-    return [lsort -unique $pairs]
-}
-
-# order nodes so that every pair {upper lower} puts lower first; empty on a cycle
-proc topological {nodes pairs} {
-    foreach n $nodes {set below($n) {}}
-    foreach pair $pairs {
-        lassign $pair upper lower
-        if {[lsearch $below($upper) $lower] < 0} {lappend below($upper) $lower}
-    }
-    set order {}
-    set left $nodes
-    while {[llength $left] > 0} {
-        set found ""
-        foreach n $left {
-            set ready 1
-            foreach u $below($n) {if {[lsearch $order $u] < 0} {set ready 0; break}}
-            if {$ready} {set found $n; break}
-        }
-        if {$found eq ""} {return {}}
-        lappend order $found
-        set left [lsearch -all -inline -not -exact $left $found]
-    }
-    return $order
-}
-
-proc nets_of {pins} {
-    set nets {}
-    foreach pin $pins {lappend nets [lindex $pin 0]}
-    return [lsort -unique $nets]
-}
-
-set row_count [llength $rows]
-place_row 0 0.0
-# each row is slid until no two nets need each other's track below their own
-for {set r 1} {$r < $row_count} {incr r} {
-    set done 0
-    for {set step 0} {$step < 40 && !$done} {incr step} {
-        place_row $r [expr {$step * 0.1}]
-        set pins [channel_pins $r]
-        if {[llength [topological [nets_of $pins] [constraints $pins]]] == [llength [nets_of $pins]]} {set done 1}
-    }
-    if {!$done} {error "row $r: no offset frees its stubs"}
-}
-
-array set net_channels {}
-for {set c 0} {$c <= $row_count} {incr c} {
-    foreach net [nets_of [channel_pins $c]] {lappend net_channels($net) $c}
-}
-
-set ports {inp inn outp outn sump sumn vcm dly0 dly1 dly2 dly3 dly4 gain0 gain1 gain2 gain3 gain4 vddd vss}
-set spine_nets {}
-foreach net [lsort [array names net_channels]] {
-    if {[llength $net_channels($net)] > 1 || [lsearch $ports $net] >= 0} {lappend spine_nets $net}
-}
-# ports first so that their spines lie next to the devices
-set ordered {}
-foreach net $ports {if {[lsearch $spine_nets $net] >= 0} {lappend ordered $net}}
-foreach net $spine_nets {if {[lsearch $ordered $net] < 0} {lappend ordered $net}}
-array set spine_x {}
-set index 0
-foreach net $ordered {
-    set spine_x($net) [expr {-2.0 - $index * $spine_pitch}]
-    incr index
-}
-
-# tracks: left-edge packing in the order that the column constraints allow; a channel
-# whose packed tracks would cross falls back to one track for each net
-array set track_of {}
-for {set c 0} {$c <= $row_count} {incr c} {
-    set pins [channel_pins $c]
-    set nets [nets_of $pins]
-    set pairs [constraints $pins]
-    foreach pin $pins {
-        lassign $pin net x dir
-        if {![info exists lo($net)]} {set lo($net) $x; set hi($net) $x}
-        if {$x < $lo($net)} {set lo($net) $x}
-        if {$x > $hi($net)} {set hi($net) $x}
-    }
-    set spans {}
-    foreach net $nets {
-        if {[info exists spine_x($net)]} {set lo($net) $spine_x($net)}
-        lappend spans [list $net $lo($net) $hi($net)]
-    }
-    set spans [lsort -real -index 1 $spans]
-    set track_end {}
-    foreach span $spans {
-        lassign $span net a b
-        set placed -1
-        for {set t 0} {$t < [llength $track_end]} {incr t} {
-            if {[lindex $track_end $t] + 1.0 < $a} {set placed $t; break}
-        }
-        if {$placed < 0} {
-            set placed [llength $track_end]
-            lappend track_end $b
-        } else {
-            lset track_end $placed $b
-        }
-        set raw($net) $placed
-    }
-    set track_pairs {}
-    set clash 0
-    foreach pair $pairs {
-        lassign $pair upper lower
-        if {$raw($upper) == $raw($lower)} {set clash 1}
-        lappend track_pairs [list $raw($upper) $raw($lower)]
-    }
-    set tracks {}
-    for {set t 0} {$t < [llength $track_end]} {incr t} {lappend tracks $t}
-    set order [expr {$clash ? {} : [topological $tracks $track_pairs]}]
-    if {[llength $order] == [llength $tracks]} {
-        foreach net $nets {set track_of($c,$net) [lsearch $order $raw($net)]}
-        set track_count($c) [llength $tracks]
-    } else {
-        set order [topological $nets $pairs]
-        foreach net $nets {set track_of($c,$net) [lsearch $order $net]}
-        set track_count($c) [llength $nets]
-    }
-    unset -nocomplain lo hi raw
-}
-
-# vertical placement
-set y 0.0
-for {set c 0} {$c <= $row_count} {incr c} {
-    set channel_y($c) $y
-    set y [expr {$y + 2 * $channel_margin + max(1, $track_count($c)) * $track_pitch}]
-    if {$c < $row_count} {
-        set row_y($c) $y
-        set y [expr {$y + $row_height($c)}]
-    }
-}
-set top_y $y
-
-proc track_y {c t} {
-    global channel_y channel_margin track_pitch
-    return [expr {$channel_y($c) + $channel_margin + ($t + 0.5) * $track_pitch}]
-}
-
-# devices
-foreach spec $rows {
-    foreach inst [lindex $spec 1] {
-        if {$inst eq "spacer"} continue
-        set x0 $item($inst,x)
-        set y0 $row_y($item($inst,row))
-        if {$item($inst,def) ne ""} {
-            select cell $inst
-            move to [snap $x0] [snap [expr {$y0 + $item($inst,drop)}]]
-        }
-        foreach shape $item($inst,extra) {
-            lassign $shape layer x y w h
-            centred $layer [expr {$x0 + $x}] [expr {$y0 + $y}] $w $h
-        }
-    }
-}
-select clear
-
-# pins, stubs and tracks
-set stack(m1) {via1 via2}
-set stack(m2) {via2}
-set stack(m5) {via4 via3}
-set between(m1) metal2
-set between(m5) metal4
-array set track_span {}
-foreach spec $rows {
-    foreach inst [lindex $spec 1] {
-        if {$inst eq "spacer"} continue
-        set r $item($inst,row)
-        foreach pin $item($inst,pins) {
-            lassign $pin net x y layer padw padh dir grow
-            set px [snap [expr {$item($inst,x) + $x}]]
-            set py [snap [expr {$row_y($r) + $y}]]
-            foreach via $stack($layer) {centred $via $px $py $padw $padh}
-            if {[info exists between($layer)]} {
-                set sign [expr {$grow eq "n" ? 1.0 : -1.0}]
-                set edge [expr {$py - $sign * $padh / 2.0}]
-                rect $between($layer) [expr {$px - $padw / 2.0}] $edge [expr {$px + $padw / 2.0}] [expr {$edge + $sign * 0.6}]
-            }
-            set c [expr {$dir eq "up" ? $r + 1 : $r}]
-            set ty [snap [track_y $c $track_of($c,$net)]]
-            rect metal3 [expr {$px - $stub_width / 2.0}] [expr {min($py, $ty)}] [expr {$px + $stub_width / 2.0}] [expr {max($py, $ty)}]
-            centred via3 $px $ty 0.29 0.29
-            set key "$c,$net"
-            if {![info exists track_span($key)]} {
-                set track_span($key) [list $px $px]
-                if {[info exists spine_x($net)]} {set track_span($key) [list $spine_x($net) $px]}
-            }
-            lassign $track_span($key) a b
-            set track_span($key) [list [expr {min($a, $px)}] [expr {max($b, $px)}]]
-        }
-    }
-}
-foreach key [array names track_span] {
-    lassign [split $key ,] c net
-    lassign $track_span($key) a b
-    set ty [snap [track_y $c $track_of($c,$net)]]
-    rect metal4 [expr {$a - 0.15}] [expr {$ty - $track_width / 2.0}] [expr {$b + 0.15}] [expr {$ty + $track_width / 2.0}]
-    if {[info exists spine_x($net)]} {centred via3 $spine_x($net) $ty 0.3 0.3}
-}
-
-# spines and port labels
-foreach net $ordered {
-    set ys {}
-    foreach c $net_channels($net) {lappend ys [snap [track_y $c $track_of($c,$net)]]}
-    set ys [lsort -real $ys]
-    set x [snap $spine_x($net)]
-    # at least 1 um long, above Metal3's minimum area
-    rect metal3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.5}]
-    if {[lsearch $ports $net] >= 0} {
-        set ly [lindex $ys 0]
-        box [snap [expr {$x - 0.15}]] [snap [expr {$ly - 0.15}]] [snap [expr {$x + 0.15}]] [snap [expr {$ly + 0.15}]]
-        label $net c metal3
-        port make
-    }
-}
+route
 
 # TopMetal1 combs over the cmim columns, outn above the array and outp below it
 set first_cap_row 0
@@ -636,8 +675,88 @@ for {set r 0} {$r < $cap_rows} {incr r} {
 rect metal6 $comb_left(outn) $bar_n_bottom $comb_right(outn) [expr {$bar_n_bottom + 2.0}]
 rect metal6 $comb_left(outp) [expr {$bar_p_top - 2.0}] $comb_right(outp) $bar_p_top
 
-cellname rename residue_top lattice
 save lattice
 gds write lattice.gds
-puts "lattice: [llength [array names track_span]] track pieces, [llength $ordered] spines, top at [snap $top_y] um"
+puts "drawn lattice: [llength [array names track_span]] track pieces, [llength $ordered] spines, top at [snap $top_y] um"
+
+
+# subtractor, its OTA flattened with nets x1_*
+set top_cell subtractor
+load $top_cell
+set rows {}
+set ports {latp latn sump sumn outp outn vcm ibias vdda vss}
+
+# C_f, compensation, common-mode sense and reference caps
+set row {}
+foreach {size top bottom} {
+    11.99 sump outp  11.99 sumn outn
+    8.70 x1_zerop outp  8.70 x1_zeron outn
+    7.00 outp x1_cmsense  7.00 outn x1_cmsense
+    7.00 x1_cmsense vcm  7.00 x1_cmsense vcm
+} {
+    lappend row [cmim_drop $size $top $bottom]
+}
+lappend rows [list 2.0 $row]
+
+# R_f (two parallel halves of four 71.2 um units a side, A B B A), the cascode bias
+# resistor and the common-mode sense resistors, between dummies
+set row [list [dummy_rppd 71.2]]
+lappend row {*}[chain 71.2 sump outp 4 rfp_a] {*}[chain 71.2 sumn outn 4 rfn_a]
+lappend row {*}[chain 71.2 sumn outn 4 rfn_b] {*}[chain 71.2 sump outp 4 rfp_b]
+lappend row [dummy_rppd 71.2] [dummy_rppd 64.4]
+lappend row {*}[chain 64.4 vdda x1_pcasc 3 pcasc_a] {*}[chain 64.4 vdda x1_pcasc 3 pcasc_b]
+lappend row [dummy_rppd 64.4] [dummy_rppd 77.11]
+foreach net {outp outn outn outp} {lappend row [rppd 77.11 $net x1_cmsense]}
+foreach unit {1 2 3 4} {lappend row [rppd 77.11 x1_cmsense vcm]}
+lappend row [dummy_rppd 77.11]
+lappend rows [list 1.1 $row]
+
+# R_L A B B A, the cascode resistor and the zero resistors, between dummies
+set row [list [dummy_rppd 15.09] [rppd 15.09 latp sump] [rppd 15.09 latn sumn] \
+             [rppd 15.09 latn sumn] [rppd 15.09 latp sump] [dummy_rppd 15.09]]
+lappend row [dummy_rppd 38.42] [rppd 38.42 vdda x1_casc] [rppd 38.42 vdda x1_casc] [dummy_rppd 38.42]
+lappend row [dummy_rppd 2.82]
+foreach side {p n n p p n n p} {lappend row [rppd 2.82 x1_first$side x1_zero$side]}
+lappend row [dummy_rppd 2.82]
+lappend rows [list 1.1 $row]
+
+# nmos: mirrors, the input pair as A B B A halves, cascodes, common-mode pair
+set row {}
+lappend row [mos sg13_lv_nmos 2 0.5 1 ibias ibias vss vss]
+lappend row [mos sg13_lv_nmos 2 0.5 1 x1_casc ibias vss vss]
+lappend row [mos sg13_lv_nmos 2 0.5 1 x1_pcasc ibias vss vss]
+lappend row [mos sg13_lv_nmos 36 0.5 18 x1_tail ibias vss vss]
+lappend row [mos sg13_lv_nmos 12 0.5 6 x1_cmtail ibias vss vss]
+lappend row [mos sg13_lv_nmos 24 0.3 3 x1_srcp sumn x1_tail vss]
+lappend row [mos sg13_lv_nmos 24 0.3 3 x1_srcn sump x1_tail vss]
+lappend row [mos sg13_lv_nmos 24 0.3 3 x1_srcn sump x1_tail vss]
+lappend row [mos sg13_lv_nmos 24 0.3 3 x1_srcp sumn x1_tail vss]
+lappend row [mos sg13_lv_nmos 20 0.13 2 x1_firstp x1_casc x1_srcp vss]
+lappend row [mos sg13_lv_nmos 20 0.13 2 x1_firstn x1_casc x1_srcn vss]
+lappend row [mos sg13_lv_nmos 12 0.5 1 x1_cmctl x1_cmsense x1_cmtail vss]
+lappend row [mos sg13_lv_nmos 12 0.5 1 x1_cmref vcm x1_cmtail vss]
+lappend row [mos sg13_lv_nmos 160 1.0 40 outp ibias vss vss]
+lappend row [mos sg13_lv_nmos 160 1.0 40 outn ibias vss vss]
+lappend rows [list 2.0 $row]
+
+# pmos: loads, cascodes, output stage, common-mode loop
+set row {}
+lappend row [mos sg13_lv_pmos 12.5 0.25 5 x1_loadp x1_cmctl vdda vdda]
+lappend row [mos sg13_lv_pmos 12.5 0.25 5 x1_loadn x1_cmctl vdda vdda]
+lappend row [mos sg13_lv_pmos 2.5 0.25 1 x1_loadp x1_cmref vdda vdda]
+lappend row [mos sg13_lv_pmos 2.5 0.25 1 x1_loadn x1_cmref vdda vdda]
+lappend row [mos sg13_lv_pmos 30 0.13 3 x1_firstp x1_pcasc x1_loadp vdda]
+lappend row [mos sg13_lv_pmos 30 0.13 3 x1_firstn x1_pcasc x1_loadn vdda]
+lappend row [mos sg13_lv_pmos 5 0.25 2 x1_cmdiode x1_cmctl vdda vdda]
+lappend row [mos sg13_lv_pmos 5 0.25 2 x1_refdiode x1_cmref vdda vdda]
+lappend row [mos sg13_lv_pmos 10 0.13 1 x1_cmctl x1_pcasc x1_cmdiode vdda]
+lappend row [mos sg13_lv_pmos 10 0.13 1 x1_cmref x1_pcasc x1_refdiode vdda]
+lappend row [mos sg13_lv_pmos 220 0.2 22 outp x1_firstp vdda vdda]
+lappend row [mos sg13_lv_pmos 220 0.2 22 outn x1_firstn vdda vdda]
+lappend rows [list 2.0 $row]
+
+route
+save subtractor
+gds write subtractor.gds
+puts "drawn subtractor: [llength [array names track_span]] track pieces, [llength $ordered] spines, top at [snap $top_y] um"
 quit -noprompt
