@@ -64,5 +64,9 @@ build/layout/subtractor.gds: layout/residue_path.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py build/layout/lattice.gds
 	$(PYTHON_EXE) layout/extblock.py $@
 
+# the picture in doc/
+doc/layout.png: build/layout/subtractor.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/lattice.gds build/layout/subtractor.gds $@
+
 clean:
 	rm -rf build
