@@ -1,8 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/residue_path.tcl
-# Devices come from the kit's generators. Every terminal is lifted to a Metal3 stub that
-# drops onto a Metal4 track in the channel above or below its row, and nets that use more
-# than one channel meet on Metal3 spines at the left edge.
-
 set outdir [file normalize build/layout]
 file mkdir $outdir
 cd $outdir
@@ -33,7 +28,6 @@ set spine_pitch 0.9
 set channel_margin 0.8
 
 # device bookkeeping
-set items {}
 array set item {}
 set serial 0
 
@@ -45,7 +39,7 @@ proc child_label {def name} {
     return [list [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}] [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]]
 }
 
-# a generated cell, left at the origin until the rows are placed
+# a generated cell, parked below the drawing until the rows are placed
 proc generate {kind params} {
     global serial item
     incr serial
@@ -219,7 +213,9 @@ proc dummy_rppd {l} {
     return [rppd $l vss vss]
 }
 
-# placement and routing of the rows of the current top cell
+# placement and routing of the rows of the current top cell. Every terminal rises or
+# falls on a Metal3 stub to a Metal4 track in the channel beside its row, and nets that
+# use more than one channel meet on Metal3 spines at the left edge.
 proc route {} {
     uplevel #0 {
         foreach name {row_height row_width net_channels spine_x track_of track_count channel_y row_y track_span} {
@@ -560,7 +556,9 @@ for {set r 0} {$r < $cap_rows} {incr r} {
 }
 
 # gain-bank legs: 16, 8, 4, 2 and 1 units of 66.3 um per side, each leg in mirrored
-# pairs, the single-unit legs of both sides in the middle, two dummies at each end
+# pairs, the single-unit legs of both sides in the middle, two dummies at each end.
+# The schematic's legs are these unit counts plus their heads' resistance, so the series
+# units match them within 0.33% in length and about 0.1% in resistance.
 set leg_unit 66.3
 set half {}
 foreach bit {3 2 1 0} {
@@ -593,7 +591,7 @@ for {set i 0} {$i < 62} {incr i} {lappend row $leg_slot($i)}
 lappend row [dummy_rppd $leg_unit] [dummy_rppd $leg_unit]
 lappend rows [list 1.1 $row]
 
-# gain-bank switches: one well per leg, shared by its two pmos
+# gain-bank switches, each pmos in its own well tied to its leg
 set row {}
 foreach side {p n} {
     set sum [expr {$side eq "p" ? "sump" : "sumn"}]
@@ -633,7 +631,7 @@ foreach side {a b} {
     lappend rows [list 2.0 $row]
 }
 
-# switch gate resistors, six 65 um units each
+# switch gate resistors, six 65 um units for each 390 um
 set row [list [dummy_rppd 65.0]]
 foreach bit {0 1 2 3 4} {
     foreach side {a b} {
