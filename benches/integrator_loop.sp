@@ -1,26 +1,39 @@
 integrator loop gain and power
 .include spice/summer.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e11
 .param ramp = 0
 
 * supplies and references
 vdut vdda_dut 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 100n {vdd})
 vaux vdda 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 100n {vdd})
 vddd vddd 0 dc {vdd}
-vcmsrc vcmsrc 0 dc 0.6 pwl(0 {0.6*(1-ramp)} 100n 0.6)
+vcmsrc vcmsrc 0 dc {vdd/2} pwl(0 {vdd/2*(1-ramp)} 100n {vdd/2})
 rcm vcmsrc vcm 50
-vcmota vcmotasrc 0 dc 0.6 ac 0 pwl(0 {0.6*(1-ramp)} 100n 0.6)
+vcmota vcmotasrc 0 dc {vdd/2} ac 0 pwl(0 {vdd/2*(1-ramp)} 100n {vdd/2})
 rcmota vcmotasrc vcmota 50
-iint 0 ibias dc 16.67u pwl(0 {16.67u*(1-ramp)} 100n 16.67u)
-isum 0 ibsum dc 16.67u pwl(0 {16.67u*(1-ramp)} 100n 16.67u)
-isubb 0 ibsub dc 16.67u pwl(0 {16.67u*(1-ramp)} 100n 16.67u)
+vrefsrc vrefsrc 0 0.3
+rref vrefsrc vref 1k
+cref vref 0 2p
+
+* the real bias block; ibn_lad feeds the open-loop copy
+xbias vref ibn_int ibn_sum ibn_sub ibn_lad ibn_main ibn_eld ibn_res
++ ibp_lad ibp_main ibp_eld ibp_res vdda 0 bias
+
+* bias outputs of blocks left out, held near the voltage of the diodes they feed
+vmain ibn_main 0 0.5
+veld ibn_eld 0 0.5
+vres ibn_res 0 0.5
+vplad ibp_lad 0 {vdd-0.55}
+vpmain ibp_main 0 {vdd-0.55}
+vpeld ibp_eld 0 {vdd-0.55}
+vpres ibp_res 0 {vdd-0.55}
 
 * modulator input through a source impedance
 rsrcp vcm inp 50
 rsrcn vcm inn 50
 
 * loop under test, network copied from spice/integrator.spice
-xota sump sumn ap an vcmota ibias vdda_dut 0 ota_integrator
+xota sump sumn ap an vcmota ibn_int vdda_dut 0 ota_integrator
 xrinp inp sump 0 rppd w=2e-6 l=15.2e-6 m=1 b=0
 xrinn inn sumn 0 rppd w=2e-6 l=15.2e-6 m=1 b=0
 xc1 sump bn cap_cmim w=35.3e-6 l=35.3e-6 m=1
@@ -31,7 +44,8 @@ xc5 sumn bp cap_cmim w=35.3e-6 l=35.3e-6 m=1
 xc6 sumn bp cap_cmim w=35.3e-6 l=35.3e-6 m=1
 xc7 sumn bp cap_cmim w=35.3e-6 l=35.3e-6 m=1
 xc8 sumn bp cap_cmim w=35.3e-6 l=35.3e-6 m=1
-* dc path for the operating point only, pole near 16 Hz
+
+* dc path across the integrating capacitors, pole near 21 Hz
 rdcp sump bn 1g
 rdcn sumn bp 1g
 
@@ -50,15 +64,18 @@ vinjn bn an dc 0 ac 0
 iinjp 0 ap dc 0 ac 0
 iinjn 0 an dc 0 ac 0
 
-* open-loop copy for dc gain, dc servo through large inductors
-xolota olip olin olap olan vcmota ibol vdda 0 ota_integrator
-iol 0 ibol dc 16.67u
-lservop olap olin 1g
-lservon olan olip 1g
-colp oldrive olip 1
-coln oldriven olin 1
-vold oldrive 0 dc 0 ac 0
-voldn oldriven 0 dc 0 ac 0
+* open-loop copy for dc gain
+* A slow bench servo holds its inputs at vcm plus the differential that zeroes its output,
+* because a plain unity-gain servo also ties the input common mode to the output and has a
+* second operating point with the pair starved.
+xolota olip olin olap olan vcmota ibn_lad vdda 0 ota_integrator
+eolservo olservo_raw 0 olap olan -1000
+rolservo olservo_raw olservo 1g
+colservo olservo 0 1
+eolp olip_dc vcmota olservo 0 0.5
+eoln olin_dc vcmota olservo 0 -0.5
+vold olip olip_dc dc 0 ac 0
+voldn olin olin_dc dc 0 ac 0
 
 * open-loop copy sees the summer input as 2.667k into a virtual ground
 rolp olap vcm 2667
@@ -67,13 +84,13 @@ colap olap 0 0.3p
 colan olan 0 0.3p
 
 * summer as the real load, its own loads as in the stage
-xsum bp bn eldp eldn yp yn vcm ibsum vdda 0 summer
+xsum bp bn eldp eldn yp yn vcm ibn_sum vdda 0 summer
 celdp eldp 0 0.3p
 celdn eldn 0 0.3p
 ccompp yp 0 0.3p
 ccompn yn 0 0.3p
 xlat yp yn latp latn sump2 sumn2 vcm 0 0 0 0 vddd 0 0 0 0 vddd vddd 0 lattice
-xsub latp latn sump2 sumn2 resp resn vcm ibsub vdda 0 subtractor
+xsub latp latn sump2 sumn2 resp resn vcm ibn_sub vdda 0 subtractor
 cwlp latp 0 30f
 cwln latn 0 30f
 cresdacp sump2 0 0.33p
@@ -83,10 +100,46 @@ rnextn resn vcm 2k
 cnextp resp 0 0.52p
 cnextn resn 0 0.52p
 
+* The lattice's delay capacitors whose switches are off (code 16) have no dc path, and the
+* operating point fails on them. 10G to vcm holds them where their leakage would.
+rdlya0 xlat.da0 vcm 10g
+rdlya1 xlat.da1 vcm 10g
+rdlya2 xlat.da2 vcm 10g
+rdlya3 xlat.da3 vcm 10g
+rdlyb0 xlat.db0 vcm 10g
+rdlyb1 xlat.db1 vcm 10g
+rdlyb2 xlat.db2 vcm 10g
+rdlyb3 xlat.db3 vcm 10g
+
+* The solver finds the bias block's zero-current state or a starved pair unless it starts
+* near the real operating point.
+.nodeset v(xbias.gate)={vdd-0.75} v(xbias.a)=0.39 v(xbias.vcp)=0.14 v(xbias.vcn)=0.66
+.nodeset v(ap)={vdd/2} v(an)={vdd/2} v(bp)={vdd/2} v(bn)={vdd/2} v(sump)={vdd/2} v(sumn)={vdd/2}
+.nodeset v(olap)={vdd/2} v(olan)={vdd/2} v(yp)={vdd/2} v(yn)={vdd/2} v(resp)={vdd/2} v(resn)={vdd/2}
+.nodeset v(xota.firstp)={vdd-0.57} v(xota.firstn)={vdd-0.57} v(xolota.firstp)={vdd-0.57}
+.nodeset v(xolota.firstn)={vdd-0.57} v(xsum.xota.firstp)={vdd-0.58} v(xsum.xota.firstn)={vdd-0.58}
+.nodeset v(xsub.xx1.firstp)={vdd-0.55} v(xsub.xx1.firstn)={vdd-0.55}
+.nodeset v(xlat.gainb0)={vdd} v(xlat.gainb1)={vdd} v(xlat.gainb2)={vdd} v(xlat.gainb3)={vdd}
+.nodeset v(xlat.gainb4)=0 v(xlat.da0)={vdd/2} v(xlat.da1)={vdd/2} v(xlat.da2)={vdd/2}
+.nodeset v(xlat.da3)={vdd/2} v(xlat.da4)={vdd/2} v(xlat.db0)={vdd/2} v(xlat.db1)={vdd/2}
+.nodeset v(xlat.db2)={vdd/2} v(xlat.db3)={vdd/2} v(xlat.db4)={vdd/2} v(xlat.gp0)={vdd/2}
+.nodeset v(xlat.gp1)={vdd/2} v(xlat.gp2)={vdd/2} v(xlat.gp3)={vdd/2} v(xlat.gp4)={vdd/2}
+.nodeset v(xlat.gn0)={vdd/2} v(xlat.gn1)={vdd/2} v(xlat.gn2)={vdd/2} v(xlat.gn3)={vdd/2}
+.nodeset v(xlat.gn4)={vdd/2}
+
 .control
 set num_threads=1
 save all
 
+* operating point, compared with a short transient from it below
+op
+let op_cm_mv = ((v(ap) + v(an)) / 2 - v(vcmota)) * 1e3
+let op_dm_mv = (v(ap) - v(an)) * 1e3
+let op_supply_ua = -i(vdut) * 1e6
+let op_tail_ua = @n.xota.xm2.nsg13_lv_nmos[ids] * 1e6
+let op_cm_tail_ua = @n.xota.xm3.nsg13_lv_nmos[ids] * 1e6
+let op_bias_ua = @n.xota.xm1.nsg13_lv_nmos[ids] * 1e6
+print op_cm_mv op_dm_mv op_supply_ua op_tail_ua op_cm_tail_ua op_bias_ua
 
 * open-loop dc gain
 alter @vold[acmag] = 0.5
@@ -146,7 +199,24 @@ meas ac cm_ugf when tcmdb=0 fall=1
 meas ac cm_phase find tcmph when tcmdb=0 fall=1
 let cm_pm_deg = 180 + cm_phase
 let cm_ugf_mhz = cm_ugf / 1e6
-print cm_pm_deg cm_ugf_mhz
+let hcmdb = db(hcm)
+meas ac cm_peak_db max hcmdb
+print cm_pm_deg cm_ugf_mhz cm_peak_db
+alter @vcmota[acmag] = 0
+
+* 200 ns of transient from the operating point: the outputs and supply current must stay
+* where the operating point put them
+tran 0.2n 200n
+let outcm = (v(ap) + v(an)) / 2 - v(vcmota)
+let outdm = v(ap) - v(an)
+let idut = -i(vdut)
+meas tran tran_cm find outcm at=200n
+meas tran tran_dm find outdm at=200n
+meas tran tran_supply find idut at=200n
+let op_tran_cm_mv = tran_cm * 1e3 - op1.op_cm_mv
+let op_tran_dm_mv = tran_dm * 1e3 - op1.op_dm_mv
+let op_tran_supply_pct = 100 * (tran_supply * 1e6 - op1.op_supply_ua) / op1.op_supply_ua
+print op_tran_cm_mv op_tran_dm_mv op_tran_supply_pct
 
 * start-up from the supply ramp, then power
 alterparam ramp = 1

@@ -19,17 +19,17 @@ C {iopin.sym} -400 -180 0 0 {name=p12 lab=ibp_res}
 C {iopin.sym} -400 -160 0 0 {name=p13 lab=vdda}
 C {iopin.sym} -400 -140 0 0 {name=p14 lab=vss}
 T {error amplifier} 0 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=38.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=107e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=tail}
-T {10k tail: the amplifier needs no bias from the loop it closes} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {28k tail, about 14 uA: the amplifier needs no bias from the loop it closes, and the loads stay at the density of MA} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l3 lab=mirror}
 C {lab_pin.sym} 280 0 0 0 {name=l4 lab=vref}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=tail}
-T {8u/8u pair in its own well: long for low gds, so the drain mismatch adds no offset} 350 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M2 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {32u/2u pair in its own well: the gate area of a square 8u pair in weak inversion, for twice its gm and half its noise} 350 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M2 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 0 {name=l7 lab=a}
 C {lab_pin.sym} 680 0 0 0 {name=l8 lab=sense}
 C {lab_pin.sym} 720 -30 0 0 {name=l9 lab=tail}
@@ -71,10 +71,10 @@ C {lab_pin.sym} 1080 0 0 0 {name=l32 lab=vcp}
 C {lab_pin.sym} 1120 -30 0 0 {name=l33 lab=vdda}
 C {lab_pin.sym} 1120 0 0 0 {name=l34 lab=vdda}
 T {24 fingers of the vcp diode, about 60 uA} 1150 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=CC model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=CC model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 0 {name=l35 lab=gate}
 C {lab_pin.sym} 1500 330 0 0 {name=l36 lab=cz}
-T {3 pF Miller: 2 MHz crossover, 65 deg or more} 1540 280 0 0 0.2 0.2 {}
+T {12 pF Miller: crossover near 2 MHz, as with the square pair, so less amplifier noise reaches the band} 1540 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=RZ w=1e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 470 0 0 {name=l37 lab=cz}
 C {lab_pin.sym} 1500 530 0 0 {name=l38 lab=a}
@@ -206,31 +206,31 @@ C {lab_pin.sym} 1780 2000 0 0 {name=l118 lab=vcp}
 C {lab_pin.sym} 1820 1970 0 0 {name=l119 lab=p12}
 C {lab_pin.sym} 1820 2000 0 0 {name=l120 lab=vdda}
 T {copy of M5C} 1850 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1800 0 0 {name=M13 l=4u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1800 0 0 {name=M13 l=4u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1830 0 0 {name=l121 lab=p13}
 C {lab_pin.sym} 2080 1800 0 0 {name=l122 lab=gate}
 C {lab_pin.sym} 2120 1770 0 0 {name=l123 lab=vdda}
 C {lab_pin.sym} 2120 1800 0 0 {name=l124 lab=vdda}
-T {copy of M5} 2150 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=M13C l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {four copies of M5: the sink chain runs at 4 I_u, so its own noise is half that of a unit} 2150 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=M13C l=2u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 2030 0 0 {name=l125 lab=sink}
 C {lab_pin.sym} 2080 2000 0 0 {name=l126 lab=vcp}
 C {lab_pin.sym} 2120 1970 0 0 {name=l127 lab=p13}
 C {lab_pin.sym} 2120 2000 0 0 {name=l128 lab=vdda}
-T {copy of M5C} 2150 1980 0 0 0.2 0.2 {}
+T {four copies of M5C} 2150 1980 0 0 0.2 0.2 {}
 T {sunk outputs: I_u to the ladder, 4 I_u to each DAC replica} 0 2250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=M14C l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=M14C l=2u w=64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l129 lab=sink}
 C {lab_pin.sym} -20 2400 0 0 {name=l130 lab=vcn}
 C {lab_pin.sym} 20 2430 0 0 {name=l131 lab=n14}
 C {lab_pin.sym} 20 2400 0 0 {name=l132 lab=vss}
-T {diode taken above its cascode: M14 and every output sit at the same vds} 50 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=M14 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode taken above its cascode, M14 and every output sit at the same vds} 50 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=M14 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 0 {name=l133 lab=n14}
 C {lab_pin.sym} -20 2600 0 0 {name=l134 lab=sink}
 C {lab_pin.sym} 20 2630 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 20 2600 0 0 {name=l136 lab=vss}
-T {4u/4u: 0.5 V vgs leaves its cascode room at fast} 50 2580 0 0 0.2 0.2 {}
+T {16u/4u at 4 I_u: the 4u/4u density, 0.5 V vgs leaves its cascode room at fast} 50 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2400 0 0 {name=M15C l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2370 0 0 {name=l137 lab=ibp_lad}
 C {lab_pin.sym} 280 2400 0 0 {name=l138 lab=vcn}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 320 2570 0 0 {name=l141 lab=n15}
 C {lab_pin.sym} 280 2600 0 0 {name=l142 lab=sink}
 C {lab_pin.sym} 320 2630 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 320 2600 0 0 {name=l144 lab=vss}
-T {copy of M14} 350 2580 0 0 0.2 0.2 {}
+T {a quarter of M14} 350 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=M16C l=2u w=64u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2370 0 0 {name=l145 lab=ibp_main}
 C {lab_pin.sym} 580 2400 0 0 {name=l146 lab=vcn}

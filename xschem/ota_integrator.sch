@@ -24,12 +24,12 @@ C {lab_pin.sym} 520 30 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 480 0 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 520 0 0 0 {name=l8 lab=vss}
 T {300 uA tail, 18 fingers like M1} 540 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M3 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M3 l=0.5u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l9 lab=cmtail}
 C {lab_pin.sym} 1020 30 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l11 lab=ibias}
 C {lab_pin.sym} 1020 0 0 0 {name=l12 lab=vss}
-T {100 uA cmfb tail, 6 fingers} 1040 -50 0 0 0.2 0.2 {}
+T {cmfb tail in triode at slow: 15u centres the output common mode over the corners} 1040 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M4 l=0.5u w=84u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} 1520 30 0 0 {name=l14 lab=vss}
@@ -132,18 +132,18 @@ C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=C4 model=cap_cmim w=8.20e-6 l=8.20
 C {lab_pin.sym} 2000 870 0 0 {name=l73 lab=outn}
 C {lab_pin.sym} 2000 930 0 0 {name=l74 lab=cmsense}
 T {100 fF, keeps the cmsense pole off the cm loop} 2040 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 900 0 0 {name=M15 l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 900 0 0 {name=M15 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 870 0 0 {name=l75 lab=cmctl}
 C {lab_pin.sym} 2520 930 0 0 {name=l76 lab=cmtail}
 C {lab_pin.sym} 2480 900 0 0 {name=l77 lab=cmsense}
 C {lab_pin.sym} 2520 900 0 0 {name=l78 lab=vss}
-T {low gm holds the cm crossing under the cmctl pole} 2540 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M16 l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4u lifts cmtail at slow, low gm holds the cm crossing under the cmctl pole} 2540 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M16 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l79 lab=cmref}
 C {lab_pin.sym} 20 1230 0 0 {name=l80 lab=cmtail}
 C {lab_pin.sym} -20 1200 0 0 {name=l81 lab=vcm}
 C {lab_pin.sym} 20 1200 0 0 {name=l82 lab=vss}
-T {low gm holds the cm crossing under the cmctl pole} 40 1150 0 0 0.2 0.2 {}
+T {matches M15} 40 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=M17 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 0 {name=l83 lab=degc}
 C {lab_pin.sym} 520 1230 0 0 {name=l84 lab=cmctl}

@@ -76,18 +76,18 @@ C {lab_pin.sym} 2020 330 0 0 {name=l40 lab=srcn}
 C {lab_pin.sym} 1980 300 0 0 {name=l41 lab=casc}
 C {lab_pin.sym} 2020 300 0 0 {name=l42 lab=vss}
 T {cascode for first-stage gain} 2040 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 300 0 0 {name=M11 l=0.25u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 300 0 0 {name=M11 l=0.5u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 270 0 0 {name=l43 lab=vdda}
 C {lab_pin.sym} 2520 330 0 0 {name=l44 lab=firstp}
 C {lab_pin.sym} 2480 300 0 0 {name=l45 lab=cmctl}
 C {lab_pin.sym} 2520 300 0 0 {name=l46 lab=vdda}
-T {125 uA, short so the cmctl pole sits near 1 GHz} 2540 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M12 l=0.25u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {125 uA, 0.5u halves the load gm and its noise at y} 2540 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M12 l=0.5u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l47 lab=vdda}
 C {lab_pin.sym} 20 630 0 0 {name=l48 lab=firstn}
 C {lab_pin.sym} -20 600 0 0 {name=l49 lab=cmctl}
 C {lab_pin.sym} 20 600 0 0 {name=l50 lab=vdda}
-T {125 uA, short so the cmctl pole sits near 1 GHz} 40 550 0 0 0.2 0.2 {}
+T {125 uA, 0.5u halves the load gm and its noise at y} 40 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=M13 l=0.13u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l51 lab=vdda}
 C {lab_pin.sym} 520 630 0 0 {name=l52 lab=outp}
@@ -132,27 +132,27 @@ C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=C4 model=cap_cmim w=8.20e-6 l=8.20
 C {lab_pin.sym} 2000 870 0 0 {name=l73 lab=outn}
 C {lab_pin.sym} 2000 930 0 0 {name=l74 lab=cmsense}
 T {100 fF, keeps the cmsense pole off the cm loop} 2040 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 900 0 0 {name=M15 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 900 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 870 0 0 {name=l75 lab=cmctl}
 C {lab_pin.sym} 2520 930 0 0 {name=l76 lab=cmtail}
 C {lab_pin.sym} 2480 900 0 0 {name=l77 lab=cmsense}
 C {lab_pin.sym} 2520 900 0 0 {name=l78 lab=vss}
-T {wide enough to keep cmtail out of triode} 2540 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M16 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u: low gm holds the cm crossing under the cmctl pole of the 0.5u loads} 2540 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M16 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l79 lab=cmref}
 C {lab_pin.sym} 20 1230 0 0 {name=l80 lab=cmtail}
 C {lab_pin.sym} -20 1200 0 0 {name=l81 lab=vcm}
 C {lab_pin.sym} 20 1200 0 0 {name=l82 lab=vss}
-T {wide enough to keep cmtail out of triode} 40 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=M17 l=0.25u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2u: low gm holds the cm crossing under the cmctl pole of the 0.5u loads} 40 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=M17 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 0 {name=l83 lab=vdda}
 C {lab_pin.sym} 520 1230 0 0 {name=l84 lab=cmctl}
 C {lab_pin.sym} 480 1200 0 0 {name=l85 lab=cmctl}
 C {lab_pin.sym} 520 1200 0 0 {name=l86 lab=vdda}
-T {one load finger, cmfb mirror gain 4} 540 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=M18 l=0.25u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one load finger at the loads' length, cmfb mirror gain 4} 540 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=M18 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 0 {name=l87 lab=vdda}
 C {lab_pin.sym} 1020 1230 0 0 {name=l88 lab=cmref}
 C {lab_pin.sym} 980 1200 0 0 {name=l89 lab=cmref}
 C {lab_pin.sym} 1020 1200 0 0 {name=l90 lab=vdda}
-T {one load finger, cmfb mirror gain 4} 1040 1150 0 0 0.2 0.2 {}
+T {one load finger at the loads' length, cmfb mirror gain 4} 1040 1150 0 0 0.2 0.2 {}
