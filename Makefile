@@ -29,7 +29,7 @@ test:
 stage: netlist
 	signoff sim signoff/stage.toml function --corner tt
 
-check: netlist test
+check: netlist layout test
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -52,6 +52,7 @@ crossed: netlist
 	done
 
 # the residue path drawn in Magic; Magic leaves EXTBlock out of the GDS, so it is added after
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/subtractor.gds
 
