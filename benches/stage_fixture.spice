@@ -1,13 +1,15 @@
 * whole-stage fixture: needs .param ts, ftone, amplitude, udc, tstart, clocked, ramped,
-* dlycode, gaincode. The clock duty is 50% unless a later .param duty sets it. With ramped = 1 supplies, references and codes rise over the first
-* 20 ns, so a transient starts with uic from all nodes at zero, as the part does, and
-* needs no operating point. With ramped = 0 they are steady, for operating-point analyses.
+* dlycode, gaincode. The clock duty is 50% unless a later .param duty sets it. With
+* ramped = 1 supplies, references and codes rise over the first 22 ns, so a transient
+* starts with uic from all nodes at zero, as the part does, and needs no operating point.
+* With ramped = 0 they are steady, for operating-point analyses.
 
-* supplies with package-like decoupling
-vdda vdda_src 0 pwl(0 {(vdd)*(1-ramped)} 20n {vdd})
+* supplies with package-like decoupling; the ramp bends into its final value over the last
+* 10 ns, because a sharp corner at its top lost the time step at slow
+vdda vdda_src 0 pwl(0 {(vdd)*(1-ramped)} 12n {vdd*(1-0.4*ramped)} 16n {vdd*(1-0.15*ramped)} 19n {vdd*(1-0.04*ramped)} 22n {vdd})
 rdda vdda_src vdda 0.5
 cdda vdda 0 200p
-vddd vddd_src 0 pwl(0 {(vddd)*(1-ramped)} 20n {vddd})
+vddd vddd_src 0 pwl(0 {(vddd)*(1-ramped)} 12n {vddd*(1-0.4*ramped)} 16n {vddd*(1-0.15*ramped)} 19n {vddd*(1-0.04*ramped)} 22n {vddd})
 rddd vddd_src vddd 0.5
 cddd vddd 0 200p
 

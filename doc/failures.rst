@@ -261,3 +261,96 @@ Trim search read levels edited during its run
    checksum read the copies. That search gave a replay error of -63.4 dB under the tone
    at codes 16 and 16 (the limit is -50 dB) and ended after 9 measurements; its codes
    belong to the first cut and are not kept.
+
+Bias error amplifier gain 29 dB
+   The single-stage V-to-I amplifier's NMOS loads had high gds, and with 29 dB of loop
+   gain alone I_u x R_in sat 3.4% low. The amplifier is now two-stage with Miller
+   compensation, every PMOS bias output is cascoded, and the NMOS outputs have
+   low-voltage cascodes. The dac bench on the real bias block read I_u x R_in at
+   -0.20, -0.81 and +0.63% (tt, slow, fast) on the commit that made the change, against
+   -4.8, -7.0 and -3.3% for the first cut in the same bench.
+
+DAC replicas and ladder at other drain voltages
+   The DAC units' tails sit about 0.1 V above vcm behind their switches, while their
+   replicas were diodes. A resistor under each replica diode (3.2 kOhm main, 0.9 kOhm ELD)
+   brings its drain to the units' voltage, the ladder's PMOS diode got a 16 kOhm
+   resistor for the same reason, and the ladder sink is cascoded. The ladder string is
+   now made of R_in units (twelve in parallel per step), because the short 4 um segments
+   of the first cut were 1.7 to 2.6% off R_in in ratio. The ELD, residue and ladder
+   ratios read within 0.4% at every corner (dac bench, same commit).
+
+DAC gate line settling
+   With the 2.5 kOhm and 2 pF gate-line filter the roughly 10 pF gate line slewed on
+   I_u for 1.3 to 1.6 us at start-up. The replicas now run at 4 I_u, so the line settles
+   within 0.2% by 0.49 to 0.55 us after the ramp starts.
+
+DAC gate-line noise (open)
+   At full-scale code the gate line's noise adds over every unit. The noise bench reads
+   it at 54.9 uV at fast against one unit's own 7.6 uV, where a tenth of the unit's is
+   the target. A filter corner low enough to help (near 10 kHz) needs about 300 pF or
+   MOhm resistors, which gate leakage and start-up rule out. Listed in signoff/pending.
+
+Subtractor amplifier latched low
+   At ss, -40 C with bcs passives Newton found a second state of the subtractor with
+   both outputs at 0.02 V, where the whole CM tail ran in the reference diode. A 5:1
+   split of the CMFB loads and a common-mode sense halved towards vcm removed it
+   (subtractor_loop bench, commit 6b88704).
+
+Lattice trim switches
+   NMOS switches had about 101 kOhm um of on-resistance at slow. PMOS switches alone cut
+   off at the low end of the y swing and gave -39 dB of third harmonic at full scale.
+   The delay bank now uses transmission gates whose gates are fed through 200 kOhm, so
+   they follow their side of y (without the resistors the gate capacitance took the
+   summer's phase margin to 41.1 degrees), and the gain bank PMOS switches with their
+   wells on the leg node. The off-gate junctions added about 2.4 units of capacitance at
+   code 16, so the unit grew to 8.78 um and the fixed cross part shrank to 26 units.
+   The lattice bench read the worst switch at 0.39% of its branch and its drift from the
+   trim point at 0.20% at slow (commit 2e8c7a4).
+
+Inter-stage gain re-centred twice
+   Divided by the measured main DAC level, the first-cut residue path read IG = 9.44 at
+   typical, and R_f was cut to 71.9 kOhm for 9.07. Once the bias block's residue-to-main
+   ratio was corrected (from +3.0% to +0.3%), the same bench read 8.83, so R_f went to
+   73.3 kOhm: 9.00, 8.99 and 8.90 at tt, slow and fast (residue_gain bench, commit
+   794c9ce).
+
+Integrator CMFB tail in triode
+   The integrator's output common mode sat 50 mV off after the load degeneration,
+   because the CMFB tail ran in triode at 0.10 to 0.125 V and gave 78 uA where balance
+   needs 93 uA. A wider CMFB pair and tail brought the offset to -10, +16 and -22 mV
+   with 56.7, 79.8 and 49.9 degrees of common-mode margin (integrator_loop bench,
+   commit a2e0a1b). Matched or level-shifted CMFB pairs, tried first, peaked 8 to 28 dB
+   in the common-mode response or moved the offset by 60 to 230 mV.
+
+Loop benches on the transient fallback
+   The lattice's delay capacitors behind off switches have no DC path, so the loop
+   benches that carry the lattice found their operating points only by the transient
+   fallback. rshunt = 1e11 and nodesets on the bias block fixed every corner but the
+   summer loop at slow and the subtractor loop at slow, where the fallback state matches
+   a supply-ramp transient of the same circuit within 0.5 uV. A pull to vcm on those
+   nodes in the lattice is the fix at the cause; it is not made yet.
+
+Quantizer with preamplifiers not in the stage (open)
+   Each slice now has a preamplifier (one pair compares yp with t_k, the other yn with
+   t_(16-k), on shared rppd loads), which on its own bench with the first-cut ladder read
+   thresholds within 0.2% of their line at tt. In the whole stage with the second-cut
+   ladder it failed twice: with its ladder-centre follower the ladder and the preamplifier
+   tails never started (taps at 0.04 V, because the ladder's cascode gates hang on the
+   same centre pin), and with the centre on vcm the transient lost its time step on vdda
+   at 100 ns, while y was saturated at start-up. The stage keeps the first-cut
+   comparators, so k_q in the stage is still near 1.05 at typical, and the leakage rows
+   wait for this repair.
+
+Time step lost at the top of the supply ramp at slow
+   After the second-cut bias block and OTAs were merged, the function bench at slow lost
+   its time step on vdda at 20.6 ns, where the 20 ns supply ramp ends, and the start-up
+   bench at 105.7 ns, where its 100 ns ramp ends. On copies of the function deck at slow
+   (stopped at 990 ns, so the solver's step limits match) a 0.2 ns step cap, rshunt =
+   1e9 and a ramp that bends into its final value over its last 10 ns each ran through,
+   and gmin = 1e-10 did not. The whole-stage fixture now bends its ramp, and the function
+   bench then ran at tt, slow and fast (tone error -0.040, -0.047 and -0.070 dB). The
+   same bend in the start-up bench ran through at slow but lost the step at tt, 76 ns
+   into the ramp, where the plain ramp settles in 597 ns, so the start-up bench keeps its
+   plain ramp and its slow corner is listed in signoff/pending. This is the third recorded
+   attempt on the start-up time step, after the 1 ns and 0.2 ns step caps and rshunt of
+   the first cut.
