@@ -24,55 +24,77 @@ as a hard macro with that procedure, a real-number model and a datasheet.
 ```
 
 Leaf cells are xschem schematics in `xschem/`, netlisted to `build/spice/` by `make`.
-The levels above (integrator, summer, quantizer, DAC, stage) are hand-written SPICE in
-`spice/`. Benches are plain ngspice decks or Tcl command benches in `benches/`, and the
-sine fit and tester procedure are Tcl in `tcl/`.
+The levels above (integrator, summer, quantizer, DACs, stage) are hand-written SPICE in
+`spice/`. The lattice and the subtractor are also drawn in Magic by `layout/residue_path.tcl`
+(`make layout`, picture in `doc/layout.png`). Benches are plain ngspice decks or Tcl command
+benches in `benches/`, and the sine fit, the tester procedure, the replay of the residue
+path and the trim-code table are Tcl in `tcl/`. The model, the logic and the datasheet
+are not built yet (see signoff/pending).
 
 Results
 -------
 
-Every figure below comes from a transistor-level simulation of the schematic netlists in
-ngspice (no layout is drawn yet), run with `signoff sim signoff/stage.toml BENCH --corner
-CORNER` at commit 5977273, except where a row names the CI run, which is `.ci/run` on a
-clean clone of commit 145edc8 with an empty HOME. The function figures of both agree to
-the last digit. Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case R and
-C) and fast (ff, 1.26 V, 85 C, best-case R and C). The noise row is judged at 85 C at every corner.
+Every figure below is from a transistor-level simulation of the schematic netlists in
+ngspice, made with `signoff sim signoff/stage.toml BENCH --corner CORNER` on the working
+tree of commit 2e971a1 (function, inter-stage gain, loops, dac and fast noise) or of
+commit 084575b, whose netlists the noise and start-up benches share with it (noise at tt
+and slow, start-up), except the drawn-cell rows, which come from `signoff run
+signoff/residue_path.toml` on commit 084575b. Corners are tt (1.2 V, 27 C), slow (ss,
+1.14 V, -40 C, worst-case R and C) and fast (ff, 1.26 V, 85 C, best-case R and C); the
+noise row is judged at 85 C at every corner. No figure of the stage comes from an
+extracted layout yet.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| function_typical, function: decoded tone error at 127/4096 fs, whole stage | +-0.5 dB | 0.339 | 0.208 | 0.417 | met |
-| power, whole stage, both supplies | 17 mW | 8.49 | | | met |
-| inter_stage_gain, residue path at 1 MHz | 8.73 to 9.27 V/V | 9.04 | 8.84 | 9.06 | met |
-| inter_stage_gain_mismatch, 3 samples at tt | 8.73 to 9.27 V/V | 8.92 to 9.23 | | | met |
-| integrator_phase_margin | 50 deg | 76.2 | 79.1 | 74.1 | met |
-| integrator_cm_phase_margin | 45 deg | 51.4 | 61.5 | 46.4 | met |
-| summer_phase_margin | 45 deg | 53.1 | 54.6 | 53.7 | met |
-| summer_cm_phase_margin | 45 deg | 59.7 | 65.7 | 56.5 | met |
-| subtractor_phase_margin | 45 deg | 72.1 | 72.3 | 73.0 | met |
-| subtractor_cm_phase_margin | 45 deg | 55.8 | 58.1 | 53.9 | met |
-| bias_phase_margin | 45 deg | 84.9 | 84.1 | 86.1 | met |
-| startup, settling after a supply ramp (CI run) | 1000 ns | no figure | 391 | 591 | pending |
-| noise, input-referred, .noise estimate at 85 C (CI run) | 55 uVrms | no figure | no figure | 58.6 | pending |
-| leakage, codes held at 16 and 16, untrimmed (CI run) | -28 dBFS | -10.6 | -11.4 | -10.2 | pending |
-| model_agreement, procedure_*, dynamic_range | | | | | not built (model) |
-| logic_bench, logic_reset, flow_* | | | | | not built (logic) |
+| function_typical, function: decoded tone error at 127/4096 fs | +-0.5 dB | -0.040 | -0.047 | -0.070 | met |
+| power, both supplies | 17 mW | 9.46 | | | met |
+| inter_stage_gain at 1 MHz | 8.73 to 9.27 V/V | 9.00 | 8.99 | 8.90 | met |
+| inter_stage_gain_mismatch, 3 samples | 8.73 to 9.27 V/V | 8.94 to 9.03 | | | met |
+| integrator_phase_margin | 50 deg | 61.3 | 64.4 | 58.5 | met |
+| integrator_cm_phase_margin | 45 deg | 56.7 | 79.8 | 49.9 | met |
+| summer_phase_margin | 45 deg | 52.8 | 53.3 | 52.9 | met |
+| summer_cm_phase_margin | 45 deg | 67.1 | 111.4 | 54.2 | met |
+| subtractor_phase_margin | 45 deg | 79.9 | 80.8 | 80.6 | met |
+| subtractor_cm_phase_margin | 45 deg | 57.2 | 60.4 | 55.8 | met |
+| bias_phase_margin | 45 deg | 88.9 | 98.5 | 80.4 | met |
+| noise, .noise estimate at 85 C | 55 uVrms | 59.8 | 66.1 | 54.9 | pending |
+| startup, settling after a supply ramp | 1000 ns | 597 | time step lost | not run | pending |
+| leakage, leakage_mismatch | -28 dBFS | no codes | | | pending |
+| residue_path lattice_gain at 6.2 MHz, codes 16/16 (extracted) | -3.99 to -2.33 dB | -3.245 | -3.160 | -3.295 | pending (bias not drawn) |
+| residue_path lattice_phase at 6.2 MHz, codes 16/16 (extracted) | -38.9 to -20.9 deg | -31.9 | -37.5 | -26.8 | pending (bias not drawn) |
+| model_agreement, procedure_*, dynamic_range, logic_*, flow_* | | | | | not built |
 
-Other figures of the same runs: the subtractor amplifier's DC gain is 63.5, 64.0 and
-60.7 dB (tt, slow, fast) and its unity-gain bandwidth 650 to 730 MHz, under the 1 GHz of
-the plan. The residue carries 17 mV of mean and 1.13 V of peak at tt with the codes at 16,
-its staircase images included. A whole-stage transient costs 900 to 990 CPU seconds per
-simulated microsecond in the CI run (function bench, eight simulations on eight cores).
-At tt the start-up transient lost its time step during the supply ramp, and at tt and
-slow the frozen stage of the noise bench lost its operating point, so those runs gave no
-figure. At fast the noise splits into R_in 21.1, integrator OTA 30.4, main DAC 36.1, ELD
-DAC, summer and bias 10.5, and residue path 25.7 uV.
+The lattice rows' bounds are the reach of the trim banks around the schematic's typical
+figure (-3.16 dB, -29.9 deg).
 
-The CI run's sign-off took 3,208 s for its simulations and 40 s for the planted fault,
-about 55 minutes in all on 8 cores. It ended SIGNOFF FAIL only because the noise and
-start-up rows were not yet on signoff/pending; both are listed now.
+Other figures of the same runs:
 
-The signoff/pending file lists every row not met and every part of the specification not
-built yet, with its reason.
+| figure | tt | slow | fast |
+|---|---|---|---|
+| stage-level k_q (decoded v against y, 64 clocks), first-cut comparators | 1.20 +- 0.012 | 1.33 +- 0.012 | 1.18 +- 0.011 |
+| residue peak with the codes at 16 and 16 (V) | 1.07 | 0.72 | 1.12 |
+| ELD latch hold margin (ps) | 271 | 377 | 211 |
+| whole-stage CPU seconds per simulated us, eight runs sharing 8 cores | 376 | 375 | 361 |
+| I_u x R_in against vref/9 (%), dac bench | -0.08 | -0.80 | +0.84 |
+| subtractor linearity, 3 levels (+-0.9 V), compression (%) | 0.47 | 0.57 | 0.66 |
+| noise groups R_in / integrator OTA / main DAC / summer and ELD DAC / residue path (uV) | 22.3 / 17.8 / 38.4 / 28.8 / 18.9 | 23.3 / 20.5 / 40.5 / 36.2 / 19.3 | 21.1 / 16.3 / 36.1 / 23.9 / 18.2 |
+
+The residue still clips near 1.1 V, because the stage keeps the first-cut comparators,
+whose gain in the stage is 1.2 rather than 1.5. Comparator slices with preamplifiers are
+designed and meet their own bench, but did not yet run in the whole stage (see
+doc/failures.rst, Second cut). The trim search by replay (`make trim`) was run once, at
+typical on the first cut: the replayed residue path matched the whole stage's residue
+phasor at codes 16 and 16 to 63.4 dB under the tone. The code table
+(`benches/trim_codes.tsv`) has not been made on the present netlists, so the trim bench
+measures the inter-stage gain and prints no leakage.
+
+The drawn lattice (148,700 um^2) and subtractor (51,191 um^2) pass the kit's KLayout DRC
+with no error and match their schematics in netgen, and the planted layout fault (two
+R_L fingers swapped between the p and n arrays) is caught by LVS.
+
+The CI run (`.ci/run` on a clean clone with an empty HOME) is recorded in the closing
+figures below once made.
+
 
 Running it
 ----------
@@ -87,8 +109,16 @@ make setup stage
 make setup check
 ```
 
-`make setup` installs the Debian packages the build calls (make, Tcl, ngspice, xschem)
-where they are missing. The IHP SG13G2 kit is expected under `$PDK_ROOT`.
+`make setup` installs the Debian packages the build calls (make, Tcl, ngspice, xschem,
+Magic, netgen and KLayout) where they are missing. The IHP SG13G2 kit is expected under
+`$PDK_ROOT`.
+
+Longer runs are make targets whose results are recorded in this README and in
+doc/failures.rst: `make trim` (the tester procedure on transistors by replay at each
+process corner and mismatch sample, which writes `benches/trim_codes.tsv`), `make duty`
+(the leakage at typical with the clock at 48% and 52% duty, which needs that table) and
+`make crossed` (each block's bench at the crossed corners of
+`signoff/crossed/crossed.toml`). The clk pin is specified at 50 +- 2% duty.
 
 Sign-off
 --------
