@@ -354,3 +354,15 @@ Time step lost at the top of the supply ramp at slow
    plain ramp and its slow corner is listed in signoff/pending. This is the third recorded
    attempt on the start-up time step, after the 1 ns and 0.2 ns step caps and rshunt of
    the first cut.
+
+Crossed corners
+   ``make crossed`` on commit c8a4072 ran every block bench at the four crossings of
+   signoff/crossed/crossed.toml. The loop margins and the lattice switch drifts hold at
+   all four. At ss, 85 C and 1.14 V the dac bench reads I_u x R_in 1.73% low and the ELD
+   and residue ratios 1.27% and 1.57% high, outside the +-1.5% and +-1% rules; the
+   summer's output common mode sits 34 to 46 mV off vcm at three crossings and the
+   integrator's 31.8 and -30.4 mV at two, beyond the start-up row's 30 mV; and the
+   integrator GBW falls to 226 MHz at ss, 85 C. The quantizer bench, still on the
+   first-cut comparators, reads the outer thresholds 12 to 19% wide at three crossings
+   and lost its time step on clk at ff, 85 C, 1.14 V. None is mended yet; they are listed in
+   signoff/pending. The README gives the figures.

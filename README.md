@@ -52,8 +52,8 @@ extracted layout yet.
 | inter_stage_gain_mismatch, 3 samples | 8.73 to 9.27 V/V | 8.94 to 9.03 | | | met |
 | integrator_phase_margin | 50 deg | 61.3 | 64.4 | 58.5 | met |
 | integrator_cm_phase_margin | 45 deg | 56.7 | 79.8 | 49.9 | met |
-| summer_phase_margin | 45 deg | 52.8 | 53.3 | 52.9 | met |
-| summer_cm_phase_margin | 45 deg | 67.1 | 111.4 | 54.2 | met |
+| summer_phase_margin | 45 deg | 50.4 | 51.3 | 50.1 | met |
+| summer_cm_phase_margin | 45 deg | 63.9 | 106.8 | 51.7 | met |
 | subtractor_phase_margin | 45 deg | 79.9 | 80.8 | 80.6 | met |
 | subtractor_cm_phase_margin | 45 deg | 57.2 | 60.4 | 55.8 | met |
 | bias_phase_margin | 45 deg | 88.9 | 98.5 | 80.4 | met |
@@ -92,8 +92,30 @@ The drawn lattice (148,700 um^2) and subtractor (51,191 um^2) pass the kit's KLa
 with no error and match their schematics in netgen, and the planted layout fault (two
 R_L fingers swapped between the p and n arrays) is caught by LVS.
 
-The CI run (`.ci/run` on a clean clone with an empty HOME) is recorded in the closing
-figures below once made.
+### Crossed corners
+
+`make crossed` ran each block bench on commit c8a4072 at the crossings of process,
+passives, supply and temperature in `signoff/crossed/crossed.toml` (outside CI). The
+misses are listed in signoff/pending and not mended yet.
+
+| figure | ff, bcs, 1.14 V, 85 C | ss, wcs, 1.14 V, 85 C | ss, bcs, 1.14 V, -40 C | ff, wcs, 1.26 V, 85 C |
+|---|---|---|---|---|
+| integrator PM / CM PM (deg) | 58.5 / 70.6 | 65.6 / 96.7 | 57.5 / 66.7 | 64.6 / 56.3 |
+| integrator GBW (MHz), output CM offset (mV) | 328, 5.4 | 226, 27.2 | 435, 31.8 | 273, -30.4 |
+| summer PM / CM PM (deg), output CM offset (mV) | 54.3 / 66.2, 34.5 | 58.8 / 125.4, 46.5 | 48.5 / 112.7, 40.0 | 53.2 / 55.5, 13.6 |
+| subtractor PM / CM PM (deg) | 81.5 / 58.4 | 82.1 / 72.9 | 81.6 / 59.4 | 79.9 / 62.0 |
+| bias loop PM (deg) | 78.0 | 83.9 | 87.7 | 89.7 |
+| I_u x R_in (%), ELD, residue, ladder ratios (%) | -0.28, +0.50, +0.75, -0.39 | -1.73, +1.27, +1.57, +0.34 | -1.24, +0.42, +0.66, +0.42 | +1.10, -0.21, -0.05, -0.42 |
+| lattice drift from its trim point, real against ideal switches (%) | 0.07 to 0.23 | 0.12 to 0.30 | 0.10 to 0.21 | 0.12 to 0.33 |
+| quantizer bench (first-cut comparators), outer thresholds (mV, nominal +-311) | time step lost on clk | +-354.7 | +-349.6 | +-369.9 |
+
+`.ci/run` on a clean clone of commit c8a4072 beside a copy of shared/, with an empty HOME,
+ended green: both configurations end SIGNOFF OPEN with every open item on signoff/pending,
+both planted faults are caught, and the worst figure of every met row equals the one in
+the table above. It took 653 s of wall time on 8 cores and 3,714 s of user CPU (19 s of
+system) over every process of the check, because the trim bench runs no whole-stage
+transient while it has no codes. With codes for three corners and three samples it adds
+six 2.9 us whole-stage runs, about 1,100 CPU seconds each at the present cost.
 
 
 Running it
