@@ -84,23 +84,12 @@ cl_p resp 0 0.5p
 rl_n resn cm2 2k
 cl_n resn 0 0.5p
 
-xbias vref ibn_int ibn_sum ibn_sub ibn_lad ibn_main ibn_eld ibn_res
-+ ibp_lad ibp_main ibp_eld ibp_res vdda 0 bias
-xlattice yp yn latp latn sump sumn vcm dly0 dly1 dly2 dly3 dly4
-+ gain0 gain1 gain2 gain3 gain4 vddd 0 lattice
-xsub latp latn sump sumn resp resn vcm ibn_sub vdda 0 subtractor
-xresdac m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
-+ mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15
-+ sump sumn ibp_res ibn_res vdda vddd 0 resdac
+.include $root/benches/residue_path.spice
 xdac m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
 + mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15
 + e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15
 + eb1 eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13 eb14 eb15
 + mainp mainn eldp eldn ibp_main ibp_eld ibn_main ibn_eld vdda vddd 0 dac
-cwlp latp 0 30f
-cwln latn 0 30f
-cwrp resp 0 20f
-cwrn resn 0 20f
 
 * bias outputs of the blocks left out, held near the gate voltage of their diodes
 vint ibn_int 0 pwl(0 0 20n 0.5)

@@ -20,9 +20,10 @@ namespace eval replay {
     }
 }
 
-# Copies the levels above the leaf cells and the stage fixture into the run folder, and
-# every deck and the checksum read those copies. A search runs for an hour, and a level
-# edited in the tree meanwhile must not reach its later decks.
+# Copies the levels above the leaf cells, the stage fixture and the residue-path
+# instances into the run folder, and every deck and the checksum read those copies. A
+# search runs for an hour, and a level edited in the tree meanwhile must not reach its
+# later decks.
 proc replay::snapshot {dir} {
     variable root
     variable levels
@@ -33,6 +34,7 @@ proc replay::snapshot {dir} {
         file copy -force $root/spice/$name.spice $source/$name.spice
     }
     file copy -force $root/benches/stage_fixture.spice $source/stage_fixture.spice
+    file copy -force $root/benches/residue_path.spice $source/residue_path.spice
 }
 
 proc replay::level {name} {
@@ -205,18 +207,7 @@ rref vref_src vref 1k
 cref vref 0 10p
 [join $bits \n]
 
-xbias vref ibn_int ibn_sum ibn_sub ibn_lad ibn_main ibn_eld ibn_res
-+ ibp_lad ibp_main ibp_eld ibp_res vdda 0 bias
-xlattice yp yn latp latn sump sumn vcm dly0 dly1 dly2 dly3 dly4
-+ gain0 gain1 gain2 gain3 gain4 vddd 0 lattice
-xsub latp latn sump sumn resp resn vcm ibn_sub vdda 0 subtractor
-xresdac m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
-+ mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15
-+ sump sumn ibp_res ibn_res vdda vddd 0 resdac
-cwlp latp 0 30f
-cwln latn 0 30f
-cwrp resp 0 20f
-cwrn resn 0 20f
+.include [level residue_path]
 
 * bias outputs of the blocks left out, held near the gate voltage of their diodes
 vint ibn_int 0 pwl(0 0 20n 0.5)
@@ -312,7 +303,7 @@ proc replay::checksum {netlist corner seed} {
     set text "$corner $seed\n"
     set files [list $netlist]
     foreach name $levels { lappend files [level $name] }
-    lappend files [level stage_fixture]
+    lappend files [level stage_fixture] [level residue_path]
     foreach file $files {
         foreach line [split [spicerun::slurp $file] \n] {
             set line [string trim $line]
