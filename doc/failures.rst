@@ -97,15 +97,15 @@ DAC sink ratio
    A 7.5:1 NMOS ratio set by total width alone (one 37.5 um finger against one 5 um
    finger) gave 181 uA instead of 125 uA. Diode and sinks now use identical 1 um fingers.
 
-Quantizer thresholds 14% wide (open)
+Quantizer thresholds 14% wide
    The outer thresholds come out at +-357 mV against +-311 mV, so the quantizer gain is
    about 1.31 instead of 1.5. When the clock rises, the input devices pull charge off y
    and the ladder taps by different amounts, and the taps recover more slowly, so their
    common level sits about 8 mV above y's at the decision. The input devices run with
    0.15 V of overdrive, so that common-level gap becomes a gain error. Clocked dummy
    devices did not help. A preamplifier or source follower in front of the StrongARM, or
-   a stiffer ladder, is the next step. Until then k_PD (1.5) misses the real quantizer
-   gain by more than the +-10% of the gain bank.
+   a stiffer ladder, was the next step: the preamplified slices of the second cut
+   (below) bring the stage-level k_q to 1.51 to 1.55.
 
 Main DAC falling steps 160 ps late
    Single-rail latches made mb one inverter later than m. Dual-rail latches with equal
@@ -330,16 +330,22 @@ Loop benches on the transient fallback
    a supply-ramp transient of the same circuit within 0.5 uV. A pull to vcm on those
    nodes in the lattice is the fix at the cause; it is not made yet.
 
-Quantizer with preamplifiers not in the stage (open)
+Quantizer with preamplifiers not in the stage
    Each slice now has a preamplifier (one pair compares yp with t_k, the other yn with
    t_(16-k), on shared rppd loads), which on its own bench with the first-cut ladder read
    thresholds within 0.2% of their line at tt. In the whole stage with the second-cut
    ladder it failed twice: with its ladder-centre follower the ladder and the preamplifier
    tails never started (taps at 0.04 V, because the ladder's cascode gates hang on the
-   same centre pin), and with the centre on vcm the transient lost its time step on vdda
-   at 100 ns, while y was saturated at start-up. The stage keeps the first-cut
-   comparators, so k_q in the stage is still near 1.05 at typical, and the leakage rows
-   wait for this repair.
+   same centre pin), and with the centre on vcm the transient lost its time step on vdda.
+   The third attempt found the cause in the function bench at slow: the 30 preamplifier
+   tails (60u/2u each, about 29 pF of gate on one node) were fed by one 17 uA mirror of
+   the bias block, which was itself still starting, so at 70 ns the tail node sat at
+   0.05 V, both preamplifier outputs of every slice rested exactly at vdda and all 15
+   latches went metastable on the same clock edge. An rppd start-up leg beside the mirror
+   was too weak against that capacitance (the loss moved to 20.7 ns). The tails are now
+   16u/0.5u (under 2 pF in all) on a diode fed from vdda through rppd, so they conduct
+   with the supply; the ladder centre stays on vcm. The function bench then ran at tt,
+   slow and fast (k_q 1.517, 1.549 and 1.511).
 
 Time step lost at the top of the supply ramp at slow
    After the second-cut bias block and OTAs were merged, the function bench at slow lost
