@@ -12,17 +12,22 @@ set runs {
     trim_search_mismatch {--corner tt --samples 3}
 }
 set pipes {}
+# a pipe opened for reading cannot also send its output to a file, so the output is read
+# here (a few lines, well inside the pipe buffer of the run read last) and kept in a log
 foreach {bench options} $runs {
-    set log build/$bench.log
-    lappend pipes $bench [open "|signoff sim signoff/stage.toml $bench $options > $log 2>@1" r]
+    lappend pipes $bench [open "|signoff sim signoff/stage.toml $bench $options 2>@1" r]
 }
 set failed {}
 foreach {bench pipe} $pipes {
+    set output [read $pipe]
     if {[catch {close $pipe} message]} {
         lappend failed $bench
         puts "$bench failed: $message"
     }
-    puts [string trimright [exec cat build/$bench.log]]
+    set log [open build/$bench.log w]
+    puts -nonewline $log $output
+    close $log
+    puts [string trimright $output]
 }
 
 set rows {}
