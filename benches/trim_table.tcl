@@ -11,10 +11,13 @@ set runs {
     trim_search {}
     trim_search_mismatch {--corner tt --samples 3}
 }
-set pipes {}
+# with --collect the table is made from the bench folders of runs already finished
+set collect [expr {"--collect" in $argv}]
+
 # a pipe opened for reading cannot also send its output to a file, so the output is read
 # here (a few lines, well inside the pipe buffer of the run read last) and kept in a log
-foreach {bench options} $runs {
+set pipes {}
+foreach {bench options} [expr {$collect ? {} : $runs}] {
     lappend pipes $bench [open "|signoff sim signoff/stage.toml $bench $options 2>@1" r]
 }
 set failed {}
@@ -52,5 +55,6 @@ if {[llength $failed]} {
 
 set commit [exec git rev-parse --short HEAD]
 if {[exec git status --porcelain -- xschem spice benches tcl] ne ""} { append commit "+changes" }
-trimtable::write benches/trim_codes.tsv $rows "make trim (benches/trim_table.tcl and benches/trim_search.tcl) at commit $commit"
+set how [expr {$collect ? "collected from finished runs" : "run"}]
+trimtable::write benches/trim_codes.tsv $rows "make trim (benches/trim_table.tcl and benches/trim_search.tcl), $how at commit $commit"
 puts "wrote benches/trim_codes.tsv"
