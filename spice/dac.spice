@@ -2,28 +2,34 @@
 + e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 eb1 eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13 eb14 eb15
 + mainp mainn eldp eldn ibp_main ibp_eld ibn_main ibn_eld vdda vddd vss
 
-* main replica, four unit fingers at 4 I_u
-* 3.2k under the diode drops its vsd by 0.21 V to the units', whose tails sit a switch
-* drop above vcm. I_u R is a fixed fraction of vref, so the drop holds over corners.
-XMBP xmain ibp_main vdda vdda sg13_lv_pmos w=48u l=4u ng=4 m=1
-XRDMAIN xmain ibp_main vss rppd w=1e-6 l=12.4e-6 m=1 b=0
+* main replica, four units at 4 I_u
+* 2.4k under the diode brings its vsd down toward the units', whose tails sit a switch
+* drop above vcm. The line sits only 0.45 V above vss at ss, 85 C, the least the bias
+* sink cascode accepts, so neither R_S nor this resistor can grow.
+XRSMAIN vdda smain vss rppd w=1e-6 l=36e-6 m=4 b=0
+XMBP xmain ibp_main smain smain sg13_lv_pmos w=192u l=4u ng=16 m=1
+XRDMAIN xmain ibp_main vss rppd w=1e-6 l=9.3e-6 m=1 b=0
 
-* eld replica, eight unit fingers at I_u/2 each, 0.9k for the smaller gap
-XMBPE xeld ibp_eld vdda vdda sg13_lv_pmos w=96u l=4u ng=8 m=1
+* eld replica, eight units at I_u/2 each, 0.9k for the smaller gap
+* XELDRS is named into the eld group of the noise bench, which reads it at y.
+XELDRS vdda seld vss rppd w=1e-6 l=36e-6 m=8 b=0
+XMBPE xeld ibp_eld seld seld sg13_lv_pmos w=384u l=4u ng=32 m=1
 XRDELD xeld ibp_eld vss rppd w=1e-6 l=3.5e-6 m=1 b=0
 
-* gate line filters, 2.5k into 2 pF and the gates of the units
-* The units' gate leakage (9 nA at fast) flows through the resistor, and the line slews
-* from vdda on 4 I_u at start-up, so neither can grow without moving I_u or start-up.
-XRFMAIN ibp_main vbpmain vss rppd w=1e-6 l=9.5e-6 m=1 b=0
-XCFMAIN vbpmain vdda cap_cmim w=36e-6 l=36e-6 m=1
+* gate line filters, 4k into 8 pF (main) and 2.5k into 2 pF (eld)
+* The units' gate leakage (8 nA at fast) flows through the resistor, and the line slews
+* from vdda on 4 I_u at start-up (85 ns into 8 pF). The filter's own kT/C then sets
+* the line noise, so a larger R or C buys little.
+XRFMAIN ibp_main vbpmain vss rppd w=1e-6 l=15e-6 m=1 b=0
+XCFMAIN vbpmain vdda cap_cmim w=72e-6 l=72e-6 m=1
 XRFELD ibp_eld vbpeld vss rppd w=1e-6 l=9.5e-6 m=1 b=0
 XCFELD vbpeld vdda cap_cmim w=36e-6 l=36e-6 m=1
 
 * sink diodes
-* 1u fingers in diode and sinks alike: I_u into 2 or 4 fingers against fifteen in
-* each sink gives 7.5 and 3.75 I_u, the mid-code current of each array
-XMBN ibn_main ibn_main vss vss sg13_lv_nmos w=2u l=4u ng=2 m=1
+* 2u/8u fingers (main) and 1u/4u fingers (eld) in diode and sinks alike: I_u into 2 or
+* 4 fingers against fifteen in each sink gives 7.5 and 3.75 I_u, the mid-code current
+XMBN ibn_main ibn_main smbn vss sg13_lv_nmos w=4u l=8u ng=2 m=1
+XMBNRS smbn vss vss rppd w=1e-6 l=69e-6 m=2 b=0
 XMBNE ibn_eld ibn_eld vss vss sg13_lv_nmos w=4u l=4u ng=4 m=1
 
 * main array
@@ -61,9 +67,12 @@ XELD14 e14 eb14 eldp eldn vbpeld vdda vddd vss dac_cell
 XELD15 e15 eb15 eldp eldn vbpeld vdda vddd vss dac_cell
 
 * common-mode sinks, 7.5 and 3.75 units
-* 1u fingers at l=4u keep gm and flicker noise low and stay saturated at 0.57 V
-XMSMAINP mainp ibn_main vss vss sg13_lv_nmos w=15u l=4u ng=15 m=1
-XMSMAINN mainn ibn_main vss vss sg13_lv_nmos w=15u l=4u ng=15 m=1
+* main: 18k under each finger drops 0.15 V, for gm R_S near 1 and half the flicker area,
+* leaving 0.4 V across the finger at a 0.57 V virtual ground
+XMSMAINP mainp ibn_main smsp vss sg13_lv_nmos w=30u l=8u ng=15 m=1
+XMSMAINRP smsp vss vss rppd w=1e-6 l=69e-6 m=15 b=0
+XMSMAINN mainn ibn_main smsn vss sg13_lv_nmos w=30u l=8u ng=15 m=1
+XMSMAINRN smsn vss vss rppd w=1e-6 l=69e-6 m=15 b=0
 XMSELDP eldp ibn_eld vss vss sg13_lv_nmos w=15u l=4u ng=15 m=1
 XMSELDN eldn ibn_eld vss vss sg13_lv_nmos w=15u l=4u ng=15 m=1
 

@@ -1,9 +1,10 @@
 .subckt resdac m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15
 + resp resn ibp_res ibn_res vdda vddd vss
 
-* residue replica, sixteen unit fingers at I_u/4 each
-* Their vsd is already within 50 mV of the units', so no drain resistor.
-XMBPR ibp_res ibp_res vdda vdda sg13_lv_pmos w=192u l=4u ng=16 m=1
+* residue replica, sixteen units at I_u/4 each
+* Degenerated units hold the ratio within 1% without a drain resistor.
+XRSRES vdda sres vss rppd w=1e-6 l=36e-6 m=16 b=0
+XMBPR ibp_res ibp_res sres sres sg13_lv_pmos w=768u l=4u ng=64 m=1
 
 * gate line filter, as in dac
 XRFRES ibp_res vbpres vss rppd w=1e-6 l=9.5e-6 m=1 b=0

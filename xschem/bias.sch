@@ -171,17 +171,11 @@ C {lab_pin.sym} 920 1970 0 0 {name=l95 lab=p9}
 C {lab_pin.sym} 920 2000 0 0 {name=l96 lab=vdda}
 T {copy of M5C} 950 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=M10 l=4u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1830 0 0 {name=l97 lab=p10}
+C {lab_pin.sym} 1220 1830 0 0 {name=l97 lab=ibn_main}
 C {lab_pin.sym} 1180 1800 0 0 {name=l98 lab=gate}
 C {lab_pin.sym} 1220 1770 0 0 {name=l99 lab=vdda}
 C {lab_pin.sym} 1220 1800 0 0 {name=l100 lab=vdda}
-T {copy of M5} 1250 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=M10C l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2030 0 0 {name=l101 lab=ibn_main}
-C {lab_pin.sym} 1180 2000 0 0 {name=l102 lab=vcp}
-C {lab_pin.sym} 1220 1970 0 0 {name=l103 lab=p10}
-C {lab_pin.sym} 1220 2000 0 0 {name=l104 lab=vdda}
-T {copy of M5C} 1250 1980 0 0 0.2 0.2 {}
+T {copy of M5 without a cascode: the main sinks only set the common mode, and their degenerated diode needs the room} 1250 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1800 0 0 {name=M11 l=4u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1830 0 0 {name=l105 lab=p11}
 C {lab_pin.sym} 1480 1800 0 0 {name=l106 lab=gate}
