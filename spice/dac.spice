@@ -16,12 +16,13 @@ XELDRS vdda seld vss rppd w=1e-6 l=36e-6 m=8 b=0
 XMBPE xeld ibp_eld seld seld sg13_lv_pmos w=384u l=4u ng=32 m=1
 XRDELD xeld ibp_eld vss rppd w=1e-6 l=3.5e-6 m=1 b=0
 
-* gate line filters, 4k into 8 pF (main) and 2.5k into 2 pF (eld)
+* gate line filters, 4k (main) and 2.5k (eld) into 2 pF and the gates of the units
 * The units' gate leakage (8 nA at fast) flows through the resistor, and the line slews
-* from vdda on 4 I_u at start-up (85 ns into 8 pF). The filter's own kT/C then sets
-* the line noise, so a larger R or C buys little.
+* from vdda on 4 I_u at start-up. 4k into 8 pF lost the start-up transient's time step
+* on vdda at tt, and the filter's own kT/C would still set the line noise. With 2.5k
+* the noise bench's operating point at ss, 85 C fell back to a transient and railed x.
 XRFMAIN ibp_main vbpmain vss rppd w=1e-6 l=15e-6 m=1 b=0
-XCFMAIN vbpmain vdda cap_cmim w=72e-6 l=72e-6 m=1
+XCFMAIN vbpmain vdda cap_cmim w=36e-6 l=36e-6 m=1
 XRFELD ibp_eld vbpeld vss rppd w=1e-6 l=9.5e-6 m=1 b=0
 XCFELD vbpeld vdda cap_cmim w=36e-6 l=36e-6 m=1
 
