@@ -53,9 +53,9 @@ vinjn bn an dc 0 ac 0
 iinjp 0 ap dc 0 ac 0
 iinjn 0 an dc 0 ac 0
 
-* 15 comparator inputs at 20 fF, kickback left out
-ccompp bp 0 0.3p
-ccompn bn 0 0.3p
+* 15 preamplified comparator inputs, 0.42 pF in all, kickback left out
+ccompp bp 0 0.42p
+ccompn bn 0 0.42p
 
 * real lattice and subtractor, delay and gain codes at 16
 xlat bp bn latp latn sump sumn vcm 0 0 0 0 vddd 0 0 0 0 vddd vddd 0 lattice
@@ -77,8 +77,8 @@ rtxp vcm txp 50
 rtxn vcm txn 50
 ctep teldp 0 0.3p
 cten teldn 0 0.3p
-ctcp typ 0 0.3p
-ctcn tyn 0 0.3p
+ctcp typ 0 0.42p
+ctcn tyn 0 0.42p
 xtlat typ tyn tlatp tlatn tsump tsumn vcm 0 0 0 0 vddd 0 0 0 0 vddd vddd 0 lattice
 xtsub tlatp tlatn tsump tsumn tresp tresn vcm ibn_lad vdda 0 subtractor
 ctlp tlatp 0 30f
