@@ -48,23 +48,38 @@ xstage vdda vddd 0 inp inn vcm vref clk dly0 dly1 dly2 dly3 dly4
 + gain0 gain1 gain2 gain3 gain4
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 resp resn stage
 
-* 1 GOhm from every node to ground got slow through its supply ramp; tt still loses its
-* time step 67 ns into the ramp, which is listed as open
-.option method=gear reltol=1e-3 rshunt=1e9
+* With reltol 1e-3 the time step was lost at slow on the clock edge just after the top of
+* the ramp, where all fifteen comparators resolve a near-zero input while the ladder is
+* still starting. 1e-4 carried tt and slow through the plain ramp.
+.option method=gear reltol=1e-4 rshunt=1e9
 .control
 set num_threads=1
 save vcm resp resn xstage.xp xstage.xn xstage.yp xstage.yn xstage.xbias.sense
-tran 1n 700n 0 0.2n uic
-linearize
+* 0.8 us after the ramp, against a final bias value
+tran 1n 900n 0 0.2n uic
+
+* Each common mode is judged as its mean over one clock period, because the comparators
+* kick y by more than 0.1 V at every clock edge during start-up and the kick decays
+* within the period. The integrals are taken on the solver's own time points, before
+* linearize.
+let int_area = integ((v(xstage.xp) + v(xstage.xn)) / 2 - v(vcm))
+let sum_area = integ((v(xstage.yp) + v(xstage.yn)) / 2 - v(vcm))
+let sub_area = integ((v(resp) + v(resn)) / 2 - v(vcm))
+let bias_area = integ(v(xstage.xbias.sense))
+linearize int_area sum_area sub_area bias_area
 let ramp_end = 100n
-let cm_int = abs((v(xstage.xp) + v(xstage.xn)) / 2 - v(vcm))
-let cm_sum = abs((v(xstage.yp) + v(xstage.yn)) / 2 - v(vcm))
-let cm_sub = abs((v(resp) + v(resn)) / 2 - v(vcm))
-let bias = v(xstage.xbias.sense)
+let clock_period = 10n
+let period = 10
+let last = length(time) - 1
+let window_end = time[period, last]
+let cm_int = abs(int_area[period, last] - int_area[0, last - period]) / clock_period
+let cm_sum = abs(sum_area[period, last] - sum_area[0, last - period]) / clock_period
+let cm_sub = abs(sub_area[period, last] - sub_area[0, last - period]) / clock_period
+let bias = (bias_area[period, last] - bias_area[0, last - period]) / clock_period
 * the bias is judged against its value at the end of the run
 let bias_final = bias[length(bias) - 1]
 let bias_error = abs(bias / bias_final - 1)
-let late = time gt ramp_end
+let late = window_end gt ramp_end
 let bad = late * ((cm_int gt 0.03) + (cm_sum gt 0.03) + (cm_sub gt 0.03) + (bias_error gt 0.02))
 
 * last sample that is still out of bounds
@@ -75,7 +90,7 @@ while index > 0
   end
   let index = index - 1
 end
-let settle_ns = (time[index] - ramp_end) * 1e9
+let settle_ns = (window_end[index] - ramp_end) * 1e9
 if settle_ns < 0
   let settle_ns = 0
 end
@@ -89,7 +104,8 @@ print settle_ns
 let bias_drift_pct = abs(bias[length(bias) - 1] / bias[length(bias) - 101] - 1) * 100
 print bias_drift_pct
 let final_cm_int_mv = cm_int[length(cm_int) - 1] * 1e3
+let final_cm_sum_mv = cm_sum[length(cm_sum) - 1] * 1e3
 let final_cm_sub_mv = cm_sub[length(cm_sub) - 1] * 1e3
-print final_cm_int_mv final_cm_sub_mv
+print final_cm_int_mv final_cm_sum_mv final_cm_sub_mv
 .endc
 .end
