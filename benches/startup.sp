@@ -50,7 +50,7 @@ xstage vdda vddd 0 inp inn vcm vref clk dly0 dly1 dly2 dly3 dly4
 
 * With reltol 1e-3 the time step was lost at slow on the clock edge just after the top of
 * the ramp, where all fifteen comparators resolve a near-zero input while the ladder is
-* still starting. 1e-4 carried tt and slow through the plain ramp.
+* still starting. 1e-4 carries tt, slow and fast through the plain ramp.
 .option method=gear reltol=1e-4 rshunt=1e9
 .control
 set num_threads=1
