@@ -8,8 +8,8 @@ cd $root
 
 # corners and samples run at once, each in its own bench folder
 set runs {
-    trim_search {}
-    trim_search_mismatch {--corner tt --samples 3}
+    trim_search {-j 3}
+    trim_search_mismatch {--corner tt --samples 3 -j 3}
 }
 # with --collect the table is made from the bench folders of runs already finished
 set collect [expr {"--collect" in $argv}]
