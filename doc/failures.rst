@@ -360,6 +360,21 @@ Time step lost at the top of the supply ramp at slow
    plain ramp and its slow corner is listed in signoff/pending. This is the third recorded
    attempt on the start-up time step, after the 1 ns and 0.2 ns step caps and rshunt of
    the first cut.
+   The cause was found on a fourth attempt: the step was lost on the clock edge 5.7 ns
+   after the top of the ramp, where the bias block and the ladder are still starting and
+   all fifteen comparators resolve a near-zero input together. A copy of the slow deck
+   with a finer print step ran past the same point at reltol 1e-3, so the loss depends on
+   the step history. The start-up bench now runs gear with reltol 1e-4 on the plain ramp
+   and runs through at tt, slow and fast (start-up bench, commit 8708467).
+
+Start-up settling read at the end of its window
+   The start-up bench judged each common mode sample by sample. The comparators kick y
+   by 60 to 170 mV at every clock edge during start-up, so the last bad sample was always
+   an edge near the end of the run: the 597 ns at tt was the edge at 695 ns of a 700 ns
+   run. Each common mode and the bias are now judged as their mean over one clock period,
+   which still fails a common mode that is off on average. On commit 8708467, before the
+   summer's common-mode repair below, the bench read 169 ns at tt and 222 ns at fast, and
+   at slow the summer's output common mode ended 31.2 mV from vcm.
 
 Crossed corners
    ``make crossed`` on commit c8a4072 ran every block bench at the four crossings of
@@ -372,3 +387,53 @@ Crossed corners
    first-cut comparators, reads the outer thresholds 12 to 19% wide at three crossings
    and lost its time step on clk at ff, 85 C, 1.14 V. None is mended yet; they are listed in
    signoff/pending. The README gives the figures.
+
+Integrator CMFB at the crossed corners (open)
+   The integrator's CMFB tail has 3 um fingers against 2 um in its mirror and runs in
+   triode at cold, slow corners (57 to 60 mV of vds), so the sense pair's split moves with
+   the corner: +31.8 mV at ss, bcs, -40 C and -30.6 mV at ff, wcs, 1.26 V, 85 C (operating
+   point decks of the integrator_loop bench). A 2 um-finger tail (14u, ng=7) with an 8 um
+   pair brought the offset to -15 to +10 mV over seven corners, but the common-mode phase
+   margin fell to 37.9 degrees at fast, and sense capacitors two and three times larger
+   recovered only 4 to 6 degrees. The sheet is unchanged; the common-mode loop needs its
+   compensation reworked once the tail is out of triode.
+
+Main DAC noise 38 uV
+   The main DAC cells and their common-mode sinks read 38.4, 40.5 and 36.1 uV (tt, slow,
+   fast, 85 C) against 31 uV. Each unit's PMOS source is now 48u/4u with a 9.5 kOhm rppd
+   source resistor (I_u x R_S = 0.16 V), its replicas carry the same degeneration, and the
+   main sinks are 30u/8u over 18 kOhm. The group reads 29.2, 30.7 and 27.5 uV (noise
+   bench, commit d7f4519). On the way, the lower gate line pushed the bias block's
+   sink cascode into triode at ss, 85 C (I_u 1.3 to 1.7% low), fixed by the wider source;
+   the main sink diode sat above its cascode's compliance, fixed by removing that cascode
+   from ibn_main, which only sets the common mode; and an 8 pF gate-line filter lost the
+   start-up transient's step at 86 ns, so the filter is 4k into 2 pF. The same change
+   brought the dac bench inside its rules at ss, 85 C, 1.14 V (I_u x R_in -0.64%, ELD and
+   residue ratios +0.58% and +0.78%).
+
+DAC gate-line noise with a passive filter (open)
+   At full-scale code the gate line reads 36.7 to 38.6 uV against a unit's own 5.9 to
+   6.5 uV (noise bench, commit d7f4519), six times a unit rather than a tenth. The
+   filter resistor's own noise sets the line's floor, and a tenth of a unit needs about
+   0.5 uV in band, which means nF of capacitance; the resistor is also held down by 8 nA
+   of unit gate leakage at fast and by the start-up row.
+
+Summer noise at y set by its network and the ELD DAC
+   The group read 28.8 uV at tt: the OTA 16.7 uV, the four 2.667 kOhm resistors 16.5 uV
+   and the ELD units with their sinks 16.7 uV. The resistors and units alone give 23.5 uV
+   at tt and 28.5 uV at slow, against the 6 uV budgeted for ELD DAC, summer and bias, and
+   R_f is fixed by the ELD gain with the ELD unit current. The OTA was cut to 14.5 uV at tt
+   and 17.2 uV at slow with a 36u/0.3u input pair under a 12.5 kOhm cascode bias (0.21 V
+   under vdda, which keeps the pair saturated at slow, 85 C) and 0.47 pF Miller
+   capacitors for 49 degrees of margin. Meeting the budget needs R_f and the ELD unit
+   current changed together.
+
+Summer output common mode 33 to 49 mV off vcm at ss and 1.14 V
+   The 2u/0.5u CMFB pair needed 0.48 V of vgs, which left its tail in triode at ss,
+   85 C, 1.14 V, and the starved tail and the diode's higher vsd unbalanced the pair. A
+   3 um pair, 0.4 um loads and a diode mirror gain of 4.35 give -12 to +13 mV at tt, slow,
+   fast and the three crossed corners (summer_loop bench, commit 58ff6b4). A 4 to
+   8 um pair cut the offset further but dropped the common-mode margin at fast to 28 to
+   39 degrees, and a sense level-shifted toward vdda was dropped because the operating
+   point fell into a state with both outputs at 0 V at ss, -40 C.
+
