@@ -104,9 +104,10 @@ $overrides.include $netlist
 $includes.include [level stage_fixture]
 .param ts=$ts tstart=$tstart clocked=1 ramped=1 udc=0 dlycode=$dly gaincode=$gain duty=$duty
 .param ftone=[expr {$cycles / $ts}] amplitude={0.5*10**(-2/20)/2}
-* rshunt keeps the Jacobian regular while the latches settle their power-up state on
-* the ramp; without it a mismatch sample lost its time step at 13 ns
-.option method=gear reltol=1e-3 rshunt=1e9
+* the latches settle their power-up state on the ramp near 13 ns, where two mismatch
+* samples lost their time step; a 100 pA current tolerance and the 1 GOhm shunts carry
+* every sample through
+.option method=gear reltol=1e-3 rshunt=1e9 abstol=1e-10
 .control
 set num_threads=1
 save resp resn [join $saves]
