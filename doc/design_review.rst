@@ -203,9 +203,12 @@ Each finding is a failing case seen in simulation.
    * - F8
      - The start-up transient lost its time step on vdda at tt.
      - blocks startup
-     - With the bias block and retimers of the second cut the transient runs through at
-       tt; the cause in the first cut was not isolated.
-     - ``startup`` row at every corner.
+     - The step was lost where all fifteen comparators resolve a near-zero input at once
+       while the bias block starts; the start-up bench runs gear with reltol 1e-4 and
+       judges each common mode as its mean over one clock period, because the comparator
+       kicks at every edge otherwise set the reading by the end of the window.
+     - ``startup`` row at every corner (169, 286 and 220 ns at tt, slow and fast on commit
+       37efa19).
    * - F9
      - Three loop benches found their operating points only by the transient fallback.
      - misleads seven loop rows
@@ -254,6 +257,6 @@ Review of the revised plan
    * - V5
      - Noise on the DAC units' shared gate line multiplies the signal.
      - misleads noise and DR
-     - Gate line filtered (2.5 kOhm and 2 pF into the units' gates).
+     - Gate line filtered (4 kOhm and 2 pF into the units' gates).
      - ``noise`` bench prints ``dac_line_full_scale_uv`` against ``dac_unit_own_uv``. The
        tenth-of-a-unit target is not met (signoff/pending).
