@@ -271,6 +271,9 @@ proc replay::per_clock {rows} {
 proc replay::measure {rows} {
     variable cycles
     variable count
+    variable ts
+    variable tstart
+    variable settle
     set clocks [per_clock $rows]
     set fit [sinefit::fit $clocks $cycles $count]
     set floor {}
@@ -278,8 +281,13 @@ proc replay::measure {rows} {
         set off [sinefit::fit $clocks [expr {$bins / 2048.0}] $count]
         lappend floor [list $bins [sinefit::leakage_dbfs [dict get $off amplitude]]]
     }
+    # peak over the settled clocks and the fit, as the start-up transient is no residue
     set peak 0.0
-    foreach row $rows { set peak [expr {max($peak, abs([lindex $row 1]))}] }
+    set from [expr {$tstart + $settle * $ts}]
+    foreach row $rows {
+        if {[lindex $row 0] < $from} continue
+        set peak [expr {max($peak, abs([lindex $row 1]))}]
+    }
     dict set fit leakage_dbfs [sinefit::leakage_dbfs [dict get $fit amplitude]]
     dict set fit floor_dbfs [lindex [sinefit::worst $floor] 1]
     dict set fit peak $peak
