@@ -437,3 +437,23 @@ Summer output common mode 33 to 49 mV off vcm at ss and 1.14 V
    39 degrees, and a sense level-shifted toward vdda was dropped because the operating
    point fell into a state with both outputs at 0 V at ss, -40 C.
 
+
+Trim optimum at the end of the banks (open)
+   With the preamplified quantizer and the DAC and summer repairs, ``make trim`` (commit
+   4e61e3c) found the codes 31/2 at tt, 21/0 at slow and 31/6 at fast, where the plan
+   puts tt at 16/16, slow near 7 and fast near 27. The optimum has moved about 13 delay
+   steps up (+26% of the code-16 tau) and about 9% down in gain at every process corner,
+   so at fast the delay bank runs out and the procedure stops at -24.3 dBFS, while tt
+   (-51.9 dBFS) and slow (-53.2 dBFS) reach the fit floor. The replayed residue matched
+   the whole stage to 57 to 63 dB under the tone at codes 16 and 16, so the shift is in
+   the circuits, not the replay. At codes 16 and 16 the residue tone read -21.8 dBFS at
+   tt on the quantizer repair alone and -19.0 dBFS after the DAC and summer repairs. The
+   banks were centred on the first cut's loop. The delay and gain of the DAC path against
+   the lattice must be measured directly (y against the residue DAC current at the tone)
+   to find which block moved them, and the lattice or that block re-centred.
+
+Quantizer bench at fast lost its time step (open)
+   On the preamplified slices the quantizer bench at fast lost its time step on vcm at
+   1.195 us, in the ramp of its first pass (commit 4e61e3c). At slow it reads k_q 1.514,
+   thresholds within 0.035 LSB of their line, and a k_q drift of +1.00% from the slow
+   trim point, outside the +-0.7% of the plan.

@@ -35,58 +35,60 @@ Results
 -------
 
 Every figure below is from a transistor-level simulation of the schematic netlists in
-ngspice, made with `signoff sim signoff/stage.toml BENCH --corner CORNER` on the working
-tree of commit 2e971a1 (function, inter-stage gain, loops, dac and fast noise) or of
-commit 084575b, whose netlists the noise and start-up benches share with it (noise at tt
-and slow, start-up), except the drawn-cell rows, which come from `signoff run
-signoff/residue_path.toml` on commit 084575b. Corners are tt (1.2 V, 27 C), slow (ss,
-1.14 V, -40 C, worst-case R and C) and fast (ff, 1.26 V, 85 C, best-case R and C); the
-noise row is judged at 85 C at every corner. No figure of the stage comes from an
+ngspice, made with `signoff sim signoff/stage.toml BENCH --corner CORNER`, except the
+drawn-cell rows, which come from `signoff run signoff/residue_path.toml` on commit
+084575b. The run column names the commit whose netlists the run used: 4e61e3c is the
+present stage (its whole-stage decks differ from 37efa19 only in solver tolerances),
+37efa19 the same circuits with the earlier tolerances, d7f4519 and 58ff6b4 the DAC and
+summer repairs before they were merged, and 2e971a1 the stage before the repairs of this
+cut where a bench's circuit has not changed since. Corners are tt (1.2 V, 27 C), slow
+(ss, 1.14 V, -40 C, worst-case R and C) and fast (ff, 1.26 V, 85 C, best-case R and C);
+the noise row is judged at 85 C at every corner. No figure of the stage comes from an
 extracted layout yet.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| function_typical, function: decoded tone error at 127/4096 fs | +-0.5 dB | -0.040 | -0.047 | -0.070 | met |
-| power, both supplies | 17 mW | 9.46 | | | met |
-| inter_stage_gain at 1 MHz | 8.73 to 9.27 V/V | 9.00 | 8.99 | 8.90 | met |
-| inter_stage_gain_mismatch, 3 samples | 8.73 to 9.27 V/V | 8.94 to 9.03 | | | met |
-| integrator_phase_margin | 50 deg | 61.3 | 64.4 | 58.5 | met |
-| integrator_cm_phase_margin | 45 deg | 56.7 | 79.8 | 49.9 | met |
-| summer_phase_margin | 45 deg | 50.4 | 51.3 | 50.1 | met |
-| summer_cm_phase_margin | 45 deg | 63.9 | 106.8 | 51.7 | met |
-| subtractor_phase_margin | 45 deg | 79.9 | 80.8 | 80.6 | met |
-| subtractor_cm_phase_margin | 45 deg | 57.2 | 60.4 | 55.8 | met |
-| bias_phase_margin | 45 deg | 88.9 | 98.5 | 80.4 | met |
-| noise, .noise estimate at 85 C | 55 uVrms | 59.8 | 66.1 | 54.9 | pending |
-| startup, settling after a supply ramp | 1000 ns | 597 | time step lost | not run | pending |
-| leakage, leakage_mismatch | -28 dBFS | no codes | | | pending |
-| residue_path lattice_gain at 6.2 MHz, codes 16/16 (extracted) | -3.99 to -2.33 dB | -3.245 | -3.160 | -3.295 | pending (bias not drawn) |
-| residue_path lattice_phase at 6.2 MHz, codes 16/16 (extracted) | -38.9 to -20.9 deg | -31.9 | -37.5 | -26.8 | pending (bias not drawn) |
-| model_agreement, procedure_*, dynamic_range, logic_*, flow_* | | | | | not built |
+| row | limit | tt | slow | fast | status | run |
+|---|---|---|---|---|---|---|
+| function_typical, function: decoded tone error at 127/4096 fs | +-0.5 dB | +0.233 | +0.267 | +0.082 | met | 4e61e3c tt, 37efa19 |
+| power, both supplies | 17 mW | 10.27 | | | met | 4e61e3c |
+| inter_stage_gain at 1 MHz | 8.73 to 9.27 V/V | 9.01 | | | met at tt | 37efa19 |
+| integrator_phase_margin, integrator_cm_phase_margin | 50, 45 deg | 61.3, 56.7 | 64.4, 79.8 | 58.5, 49.9 | met | 2e971a1 |
+| summer_phase_margin, summer_cm_phase_margin | 45, 45 deg | 49.1, 63.6 | 49.3, 89.3 | 49.0, 56.3 | met | 58ff6b4 |
+| subtractor_phase_margin, subtractor_cm_phase_margin | 45, 45 deg | 79.9, 57.2 | 80.8, 60.4 | 80.6, 55.8 | met | 2e971a1 |
+| bias_phase_margin | 45 deg | 88.7 | 98.4 | | met | d7f4519 |
+| noise, .noise estimate at 85 C | 55 uVrms | 53.0 | 58.4 | 48.7 | pending | 4e61e3c |
+| startup, settling after a 100 ns supply ramp | 1000 ns | 169 | 286 | 220 | met | 37efa19 |
+| leakage at the trim point, codes found by replay (dly/gain) | -28 dBFS | -51.9 (31/2) | -53.2 (21/0) | -24.3 (31/6) | pending | 4e61e3c |
+| residue_path lattice_gain at 6.2 MHz, codes 16/16 (extracted) | -3.99 to -2.33 dB | -3.245 | -3.160 | -3.295 | pending (bias not drawn) | 084575b |
+| residue_path lattice_phase at 6.2 MHz, codes 16/16 (extracted) | -38.9 to -20.9 deg | -31.9 | -37.5 | -26.8 | pending (bias not drawn) | 084575b |
+| model_agreement, procedure_*, dynamic_range, logic_*, flow_* | | | | | not built | |
 
 The lattice rows' bounds are the reach of the trim banks around the schematic's typical
-figure (-3.16 dB, -29.9 deg).
+figure (-3.16 dB, -29.9 deg). The leakage row proper is measured by CI's trim bench on
+the whole stage at each corner's own supply and temperature with the codes held; the
+row above is what the tester procedure found at each process's trim point (27 C, 1.2 V)
+by replay, on the netlists of the committed code table.
 
-Other figures of the same runs:
+Other figures:
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| stage-level k_q (decoded v against y, 64 clocks), first-cut comparators | 1.20 +- 0.012 | 1.33 +- 0.012 | 1.18 +- 0.011 |
-| residue peak with the codes at 16 and 16 (V) | 1.07 | 0.72 | 1.12 |
-| ELD latch hold margin (ps) | 271 | 377 | 211 |
-| whole-stage CPU seconds per simulated us, eight runs sharing 8 cores | 376 | 375 | 361 |
-| I_u x R_in against vref/9 (%), dac bench | -0.08 | -0.80 | +0.84 |
-| subtractor linearity, 3 levels (+-0.9 V), compression (%) | 0.47 | 0.57 | 0.66 |
-| noise groups R_in / integrator OTA / main DAC / summer and ELD DAC / residue path (uV) | 22.3 / 17.8 / 38.4 / 28.8 / 18.9 | 23.3 / 20.5 / 40.5 / 36.2 / 19.3 | 21.1 / 16.3 / 36.1 / 23.9 / 18.2 |
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| stage-level k_q (decoded v against y, 64 clocks, standard error 0.012 to 0.014) | 1.492 | 1.527 | 1.479 | 4e61e3c tt, 37efa19 |
+| quantizer bench k_q, worst threshold error (LSB), k_q drift from the trim point (%) | 1.517, 0.007, 0.00 | 1.514, 0.035, +1.00 | time step lost on vcm at 1.195 us | b0015b2 tt, 4e61e3c |
+| quantizer power (mW) | 1.17 | 0.78 | | b0015b2 tt, 4e61e3c |
+| residue peak over the fit at the found codes, replay at the trim point (V) | 0.44 | 0.48 | 0.72 | 4e61e3c |
+| ELD latch hold margin (ps) | 206 | 295 | 165 | 4e61e3c tt, 37efa19 |
+| whole-stage CPU seconds per simulated us, about six runs sharing 8 cores | 347 | 557 | 490 | 4e61e3c tt, 37efa19 |
+| I_u x R_in against vref/9 (%), dac bench | +0.02 | -0.50 | +0.75 | d7f4519 |
+| noise groups R_in / integrator OTA / main DAC / summer and ELD DAC / residue path (uV) | 22.2 / 18.0 / 29.2 / 27.0 / 18.6 | 23.3 / 21.2 / 30.7 / 32.6 / 18.9 | 21.1 / 16.3 / 27.5 / 22.6 / 17.9 | 4e61e3c |
 
-The residue still clips near 1.1 V, because the stage keeps the first-cut comparators,
-whose gain in the stage is 1.2 rather than 1.5. Comparator slices with preamplifiers are
-designed and meet their own bench, but did not yet run in the whole stage (see
-doc/failures.rst, Second cut). The trim search by replay (`make trim`) was run once, at
-typical on the first cut: the replayed residue path matched the whole stage's residue
-phasor at codes 16 and 16 to 63.4 dB under the tone. The code table
-(`benches/trim_codes.tsv`) has not been made on the present netlists, so the trim bench
-measures the inter-stage gain and prints no leakage.
+The comparator slices now have preamplifiers, and the stage-level quantizer gain sits
+within 3% of 1.5 at every corner. The tester procedure, run by replay (`make trim`),
+ends on the last delay code at tt and fast and on the first gain code at slow: the
+leakage optimum has moved about 13 delay codes up and 9% down in gain from the centre
+of the banks, which were set on the first cut's loop, so at fast the delay bank runs
+out and the leakage stays at -24.3 dBFS (doc/failures.rst, Trim optimum at the end of
+the banks). Every replay matched its whole-stage run at codes 16 and 16 to 57 dB or
+more under the tone.
 
 The drawn lattice (148,700 um^2) and subtractor (51,191 um^2) pass the kit's KLayout DRC
 with no error and match their schematics in netgen, and the planted layout fault (two
