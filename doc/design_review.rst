@@ -151,7 +151,8 @@ Each finding is a failing case seen in simulation.
      - A resistively loaded preamplifier ahead of each StrongARM isolates y and the
        taps from the latch.
      - ``function`` bench prints the stage-level ``kq`` and ``kq_error`` (1.517, 1.549
-       and 1.511 at tt, slow and fast, standard error 0.012 to 0.014); ``quantizer``
+       and 1.511 at tt, slow and fast on commit b0015b2, 1.492, 1.527 and 1.479 after
+       the DAC and summer repairs, standard error 0.012 to 0.014); ``quantizer``
        bench prints the 15 thresholds, ``kq``, ``th_error_max_lsb`` and ``kq_drift_pct``
        on the real summer, bias block and clock buffer.
    * - F2
