@@ -99,24 +99,41 @@ proc spicerun::run {deck expected} {
     return $values
 }
 
-# Runs a deck and, when ngspice gave up on a time step, runs it once more with 1 GOhm from
-# every node to ground (rshunt), which carried the whole stage through the cold supply
-# ramp where it lost the step. Returns the values and the number of reruns.
+# Runs a deck and, when ngspice gave up on a time step, runs it again with a tighter
+# solver: first a 10 uV voltage tolerance, then reltol 1e-4. The whole stage loses its
+# step now and then while its latches settle their power-up state on the supply ramp,
+# and which setting carries a given die through is not known beforehand. Returns the
+# values and the number of reruns.
 proc spicerun::run_tolerant {deck expected} {
     if {![catch {run $deck $expected} values]} {
         return [list $values 0]
     }
-    set log [slurp [file rootname $deck].log]
-    if {![regexp -nocase {timestep too small} $log]} {
-        error $values
-    }
     set text [slurp $deck]
-    if {![regsub {(\.option [^\n]*reltol=\S+)} $text {\1 rshunt=1e9} text]} {
-        error $values
+    set retries 0
+    foreach setting {vntol reltol} {
+        set log [slurp [file rootname $deck][expr {$retries ? "_retry$retries" : ""}].log]
+        if {![regexp -nocase {timestep too small} $log]} {
+            error $values
+        }
+        switch $setting {
+            vntol {
+                set changed [regsub {(\.option [^\n]*reltol=\S+)} $text {\1 vntol=1e-5} text]
+            }
+            reltol {
+                set changed [regsub {(\.option [^\n]*)reltol=\S+} $text {\1reltol=1e-4} text]
+            }
+        }
+        if {!$changed} {
+            error $values
+        }
+        incr retries
+        set retry [file rootname $deck]_retry$retries.sp
+        write $retry $text
+        if {![catch {run $retry $expected} values]} {
+            return [list $values $retries]
+        }
     }
-    set retry [file rootname $deck]_retry.sp
-    write $retry $text
-    return [list [run $retry $expected] 1]
+    error $values
 }
 
 proc spicerun::header {} {

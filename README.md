@@ -57,7 +57,8 @@ extracted layout yet.
 | bias_phase_margin | 45 deg | 88.7 | 98.4 | | met | d7f4519 |
 | noise, .noise estimate at 85 C | 55 uVrms | 53.0 | 58.4 | 48.7 | pending | 4e61e3c |
 | startup, settling after a 100 ns supply ramp | 1000 ns | 169 | 286 | 220 | met | 37efa19 |
-| leakage at the trim point, codes found by replay (dly/gain) | -28 dBFS | -51.9 (31/2) | -53.2 (21/0) | -24.3 (31/6) | pending | 4e61e3c |
+| leakage at the trim point, codes found by replay (dly/gain) | -28 dBFS | -51.9 (31/2) | -53.2 (21/0) | -24.3 (31/6) | pending | table 6c67b51 |
+| leakage_mismatch at tt, samples 1, 2, 3 (dly/gain) | -28 dBFS | -53.6 (31/4), -46.9 (31/0), -66.2 (30/4) | | | met at the trim point | table 6c67b51 |
 | residue_path lattice_gain at 6.2 MHz, codes 16/16 (extracted) | -3.99 to -2.33 dB | -3.245 | -3.160 | -3.295 | pending (bias not drawn) | 084575b |
 | residue_path lattice_phase at 6.2 MHz, codes 16/16 (extracted) | -38.9 to -20.9 deg | -31.9 | -37.5 | -26.8 | pending (bias not drawn) | 084575b |
 | model_agreement, procedure_*, dynamic_range, logic_*, flow_* | | | | | not built | |
@@ -66,7 +67,7 @@ The lattice rows' bounds are the reach of the trim banks around the schematic's 
 figure (-3.16 dB, -29.9 deg). The leakage row proper is measured by CI's trim bench on
 the whole stage at each corner's own supply and temperature with the codes held; the
 row above is what the tester procedure found at each process's trim point (27 C, 1.2 V)
-by replay, on the netlists of the committed code table.
+by replay, on the netlists of the committed code table (`benches/trim_codes.tsv`).
 
 Other figures:
 
