@@ -457,3 +457,17 @@ Quantizer bench at fast lost its time step (open)
    1.195 us, in the ramp of its first pass (commit 4e61e3c). At slow it reads k_q 1.514,
    thresholds within 0.035 LSB of their line, and a k_q drift of +1.00% from the slow
    trim point, outside the +-0.7% of the plan.
+
+Whole stage lost its time step on the supply ramp in mismatch samples
+   With the repairs merged, the trim search's whole-stage record lost its time step on
+   vdda at 12 to 13 ns, on the bent supply ramp, for mismatch sample 3, and with 1 GOhm
+   shunts on every node for sample 1 instead. Saving every node showed the comparators'
+   SR latches, the retimers and the ELD drive resolving their power-up state together at
+   about 0.85 V of supply. A 100 pA current tolerance (abstol) with the shunts carried
+   every sample's record through, and the function bench then read the same figures as
+   before to the printed digit at slow and fast (tone error +0.2671 and +0.0824 dB, k_q
+   1.5264 and 1.4782 against 1.5267 and 1.4787; commits 37efa19 and 0066b26) and within
+   0.005 dB and 0.010 in k_q at tt, inside the fit's standard error of 0.013. Sample 3 at
+   its found codes still lost the step at 12.35 ns, so the trim bench reruns a deck that
+   loses its step with a 10 uV voltage tolerance and then with reltol 1e-4; each carried
+   that deck past the ramp. reltol 1e-4 from the start costs 2.4 times the CPU time.
