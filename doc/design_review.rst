@@ -116,9 +116,8 @@ project, and says plainly where that bench does not exist yet.
      - The clk pin is specified at 50 +- 2% duty, and the leakage budget carries a
        -42 dB duty term.
      - ``make duty`` runs the ``duty`` bench: the whole stage at typical with the trimmed
-       codes held and the clock at 48% and 52%. It needs the trim table, which has not
-       been made on the present netlists, so it has not been run (listed in
-       signoff/pending).
+       codes held and the clock at 48% and 52%. The trim table now exists (commit
+       6c67b51), but the duty bench has not been run on it (listed in signoff/pending).
    * - R3
      - Model and transistors are compared at the trimmed null, where both readings are
        mostly quantization error with different sequences, so a correct model can miss
