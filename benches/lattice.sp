@@ -55,18 +55,18 @@ crrn rresn 0 0.52p
 .subckt ideal_lattice inp inn outp outn sump sumn vcm vss
 xr1 inp outp vss rppd w=1e-6 l=6.0e-6 m=1 b=0
 xr2 inn outn vss rppd w=1e-6 l=6.0e-6 m=1 b=0
-xc1 outn inp cap_cmim w=8.78e-6 l=8.78e-6 m=26
-xc2 outp inn cap_cmim w=8.78e-6 l=8.78e-6 m=26
-xca0 outn da0 cap_cmim w=8.78e-6 l=8.78e-6 m=1
-xca1 outn da1 cap_cmim w=8.78e-6 l=8.78e-6 m=2
-xca2 outn da2 cap_cmim w=8.78e-6 l=8.78e-6 m=4
-xca3 outn da3 cap_cmim w=8.78e-6 l=8.78e-6 m=8
-xca4 outn da4 cap_cmim w=8.78e-6 l=8.78e-6 m=16
-xcb0 outp db0 cap_cmim w=8.78e-6 l=8.78e-6 m=1
-xcb1 outp db1 cap_cmim w=8.78e-6 l=8.78e-6 m=2
-xcb2 outp db2 cap_cmim w=8.78e-6 l=8.78e-6 m=4
-xcb3 outp db3 cap_cmim w=8.78e-6 l=8.78e-6 m=8
-xcb4 outp db4 cap_cmim w=8.78e-6 l=8.78e-6 m=16
+xc1 outn inp cap_cmim w=8.91e-6 l=8.91e-6 m=36
+xc2 outp inn cap_cmim w=8.91e-6 l=8.91e-6 m=36
+xca0 outn da0 cap_cmim w=8.91e-6 l=8.91e-6 m=1
+xca1 outn da1 cap_cmim w=8.91e-6 l=8.91e-6 m=2
+xca2 outn da2 cap_cmim w=8.91e-6 l=8.91e-6 m=4
+xca3 outn da3 cap_cmim w=8.91e-6 l=8.91e-6 m=8
+xca4 outn da4 cap_cmim w=8.91e-6 l=8.91e-6 m=16
+xcb0 outp db0 cap_cmim w=8.91e-6 l=8.91e-6 m=1
+xcb1 outp db1 cap_cmim w=8.91e-6 l=8.91e-6 m=2
+xcb2 outp db2 cap_cmim w=8.91e-6 l=8.91e-6 m=4
+xcb3 outp db3 cap_cmim w=8.91e-6 l=8.91e-6 m=8
+xcb4 outp db4 cap_cmim w=8.91e-6 l=8.91e-6 m=16
 ra0 inp da0 1e12
 ra1 inp da1 1e12
 ra2 inp da2 1e12
@@ -160,11 +160,11 @@ vbc1 bc1 0 dc 0 ac 1
 vbc2 bc2 0 dc 0 ac 1
 vbc3 bc3 0 dc 0 ac 1
 vbc4 bc4 0 dc 0 ac 1
-xbc0 bc0 0 cap_cmim w=8.78e-6 l=8.78e-6 m=1
-xbc1 bc1 0 cap_cmim w=8.78e-6 l=8.78e-6 m=2
-xbc2 bc2 0 cap_cmim w=8.78e-6 l=8.78e-6 m=4
-xbc3 bc3 0 cap_cmim w=8.78e-6 l=8.78e-6 m=8
-xbc4 bc4 0 cap_cmim w=8.78e-6 l=8.78e-6 m=16
+xbc0 bc0 0 cap_cmim w=8.91e-6 l=8.91e-6 m=1
+xbc1 bc1 0 cap_cmim w=8.91e-6 l=8.91e-6 m=2
+xbc2 bc2 0 cap_cmim w=8.91e-6 l=8.91e-6 m=4
+xbc3 bc3 0 cap_cmim w=8.91e-6 l=8.91e-6 m=8
+xbc4 bc4 0 cap_cmim w=8.91e-6 l=8.91e-6 m=16
 vbl0 bl0 0 dc 0 ac 1
 vbl1 bl1 0 dc 0 ac 1
 vbl2 bl2 0 dc 0 ac 1

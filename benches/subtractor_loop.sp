@@ -37,12 +37,12 @@ cwln latn 0 30f
 
 * loop under test: xschem/subtractor.sch copied with its values so the loop can be opened
 xota sumn sump ap an vcmota ibias vdda_dut 0 ota_subtractor
-xrlp latp sump 0 rppd w=1e-6 l=15.09e-6 m=1 b=0
-xrln latn sumn 0 rppd w=1e-6 l=15.09e-6 m=1 b=0
-xrfp sump bp 0 rppd w=1e-6 l=279.45e-6 m=1 b=0
-xrfn sumn bn 0 rppd w=1e-6 l=279.45e-6 m=1 b=0
-xcfp sump bp cap_cmim w=12.10e-6 l=12.10e-6 m=1
-xcfn sumn bn cap_cmim w=12.10e-6 l=12.10e-6 m=1
+xrlp latp sump 0 rppd w=1e-6 l=17.55e-6 m=1 b=0
+xrln latn sumn 0 rppd w=1e-6 l=17.55e-6 m=1 b=0
+xrfp sump bp 0 rppd w=1e-6 l=284.8e-6 m=1 b=0
+xrfn sumn bn 0 rppd w=1e-6 l=284.8e-6 m=1 b=0
+xcfp sump bp cap_cmim w=11.99e-6 l=11.99e-6 m=1
+xcfn sumn bn cap_cmim w=11.99e-6 l=11.99e-6 m=1
 cwsp sump 0 30f
 cwsn sumn 0 30f
 

@@ -142,7 +142,7 @@ proc rppd {l a b} {
 # TopMetal1 strap drawn once the array is placed
 proc cmim {bottom top} {
     global item
-    set inst [generate cap_cmim [list w 8.78 l 8.78 m 1]]
+    set inst [generate cap_cmim [list w 8.91 l 8.91 m 1]]
     set xc [expr {$item($inst,width) / 2.0}]
     set item($inst,drop) 0.8
     set item($inst,height) [expr {$item($inst,height) + 0.8}]
@@ -497,7 +497,7 @@ set ports {inp inn outp outn sump sumn vcm dly0 dly1 dly2 dly3 dly4 gain0 gain1 
 # cmim array: columns alternate top plates N P P N, and every bottom net is placed in
 # point-symmetric pairs about the centre of its own half
 set columns 12
-set cap_rows 10
+set cap_rows 12
 set top_of_column {}
 foreach c {0 1 2 3 4 5 6 7 8 9 10 11} {
     lappend top_of_column [expr {[lsearch {0 3 4 7 8 11} $c] >= 0 ? "outn" : "outp"}]
@@ -519,8 +519,8 @@ set pair_nets [list {0 dummy}]
 foreach bit {1 2 3 4} {
     for {set p 0} {$p < (1 << $bit) / 2} {incr p} {lappend pair_nets [list $bit $bit]}
 }
-for {set p 0} {$p < 13} {incr p} {lappend pair_nets {arm arm}}
-lappend pair_nets {dummy dummy}
+for {set p 0} {$p < 18} {incr p} {lappend pair_nets {arm arm}}
+lappend pair_nets {dummy dummy} {dummy dummy}
 array set site {}
 foreach pair $n_sites nets $pair_nets {
     lassign $pair distance c r mc mr
@@ -710,8 +710,8 @@ lappend row [dummy_rppd 77.11]
 lappend rows [list 1.1 $row]
 
 # R_L A B B A, the cascode resistor and the zero resistors, between dummies
-set row [list [dummy_rppd 15.09] [rppd 15.09 latp sump] [rppd 15.09 latn sumn] \
-             [rppd 15.09 latn sumn] [rppd 15.09 latp sump] [dummy_rppd 15.09]]
+set row [list [dummy_rppd 17.55] [rppd 17.55 latp sump] [rppd 17.55 latn sumn] \
+             [rppd 17.55 latn sumn] [rppd 17.55 latp sump] [dummy_rppd 17.55]]
 lappend row [dummy_rppd 38.42] [rppd 38.42 vdda x1_casc] [rppd 38.42 vdda x1_casc] [dummy_rppd 38.42]
 lappend row [dummy_rppd 2.82]
 foreach side {p n n p p n n p} {lappend row [rppd 2.82 x1_first$side x1_zero$side]}

@@ -32,17 +32,17 @@ C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=R2 w=1e-6 l=6.0e-6 model=rppd body=vss sp
 C {lab_pin.sym} 220 -30 0 0 {name=l3 lab=inn}
 C {lab_pin.sym} 220 30 0 0 {name=l4 lab=outn}
 T {R_lat} 180 45 0 0 0.15 0.15 {}
-T {cross arms, fixed part 26 units} 0 180 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C1 model=cap_cmim w=8.78e-6 l=8.78e-6 m=26 spiceprefix=X}
+T {cross arms, fixed part 36 units} 0 180 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C1 model=cap_cmim w=8.91e-6 l=8.91e-6 m=36 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 0 330 0 0 {name=l6 lab=inp}
-T {unit 8.78 um (0.117 pF). With the off gates' junctions, code 16 keeps the tau of the first cut's 52 units of 8.15 um} -40 345 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 220 300 0 0 {name=C2 model=cap_cmim w=8.78e-6 l=8.78e-6 m=26 spiceprefix=X}
+T {unit 8.91 um (0.120 pF), 52 units at code 16, so one code is 1.92% of tau. Code 16 sits on the band-edge leakage optimum at typical found on transistors, where y between samples leads its samples by 9 deg (doc/failures.rst)} -40 345 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 220 300 0 0 {name=C2 model=cap_cmim w=8.91e-6 l=8.91e-6 m=36 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l7 lab=outp}
 C {lab_pin.sym} 220 330 0 0 {name=l8 lab=inn}
 T {bottom plate on the driven side} 180 345 0 0 0.15 0.15 {}
 T {delay bank: binary units switched in from the driving side, junction capacitance of the off switches counted in the fixed part} 0 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C3 model=cap_cmim w=8.78e-6 l=8.78e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C3 model=cap_cmim w=8.91e-6 l=8.91e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l9 lab=outn}
 C {lab_pin.sym} 0 630 0 0 {name=l10 lab=da0}
 T {1 unit, bottom plate on the switch side} -40 645 0 0 0.15 0.15 {}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 640 600 0 0 {name=l20 lab=dlyb0a}
 C {lab_pin.sym} 680 630 0 0 {name=l21 lab=outn}
 C {lab_pin.sym} 680 600 0 0 {name=l22 lab=vss}
 T {keeper: holds the off unit at the output for the dc point, carries no signal} 620 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 880 600 0 0 {name=C4 model=cap_cmim w=8.78e-6 l=8.78e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 600 0 0 {name=C4 model=cap_cmim w=8.91e-6 l=8.91e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 880 570 0 0 {name=l23 lab=outn}
 C {lab_pin.sym} 880 630 0 0 {name=l24 lab=da1}
 T {2 units, bottom plate on the switch side} 840 645 0 0 0.15 0.15 {}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1520 600 0 0 {name=l34 lab=dlyb1a}
 C {lab_pin.sym} 1560 630 0 0 {name=l35 lab=outn}
 C {lab_pin.sym} 1560 600 0 0 {name=l36 lab=vss}
 T {keeper: holds the off unit at the output for the dc point, carries no signal} 1500 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1760 600 0 0 {name=C5 model=cap_cmim w=8.78e-6 l=8.78e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 600 0 0 {name=C5 model=cap_cmim w=8.91e-6 l=8.91e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1760 570 0 0 {name=l37 lab=outn}
 C {lab_pin.sym} 1760 630 0 0 {name=l38 lab=da2}
 T {4 units, bottom plate on the switch side} 1720 645 0 0 0.15 0.15 {}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 2400 600 0 0 {name=l48 lab=dlyb2a}
 C {lab_pin.sym} 2440 630 0 0 {name=l49 lab=outn}
 C {lab_pin.sym} 2440 600 0 0 {name=l50 lab=vss}
 T {keeper: holds the off unit at the output for the dc point, carries no signal} 2380 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2640 600 0 0 {name=C6 model=cap_cmim w=8.78e-6 l=8.78e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2640 600 0 0 {name=C6 model=cap_cmim w=8.91e-6 l=8.91e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 2640 570 0 0 {name=l51 lab=outn}
 C {lab_pin.sym} 2640 630 0 0 {name=l52 lab=da3}
 T {8 units, bottom plate on the switch side} 2600 645 0 0 0.15 0.15 {}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 3280 600 0 0 {name=l62 lab=dlyb3a}
 C {lab_pin.sym} 3320 630 0 0 {name=l63 lab=outn}
 C {lab_pin.sym} 3320 600 0 0 {name=l64 lab=vss}
 T {keeper: holds the off unit at the output for the dc point, carries no signal} 3260 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3520 600 0 0 {name=C7 model=cap_cmim w=8.78e-6 l=8.78e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3520 600 0 0 {name=C7 model=cap_cmim w=8.91e-6 l=8.91e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 3520 570 0 0 {name=l65 lab=outn}
 C {lab_pin.sym} 3520 630 0 0 {name=l66 lab=da4}
 T {16 units, bottom plate on the switch side} 3480 645 0 0 0.15 0.15 {}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 4160 600 0 0 {name=l76 lab=dlyb4a}
 C {lab_pin.sym} 4200 630 0 0 {name=l77 lab=outn}
 C {lab_pin.sym} 4200 600 0 0 {name=l78 lab=vss}
 T {keeper: holds the off unit at the output for the dc point, carries no signal} 4140 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 860 0 0 {name=C8 model=cap_cmim w=8.78e-6 l=8.78e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 860 0 0 {name=C8 model=cap_cmim w=8.91e-6 l=8.91e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 830 0 0 {name=l79 lab=outp}
 C {lab_pin.sym} 0 890 0 0 {name=l80 lab=db0}
 T {1 unit, bottom plate on the switch side} -40 905 0 0 0.15 0.15 {}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 640 860 0 0 {name=l90 lab=dlyb0b}
 C {lab_pin.sym} 680 890 0 0 {name=l91 lab=outp}
 C {lab_pin.sym} 680 860 0 0 {name=l92 lab=vss}
 T {keeper: holds the off unit at the output for the dc point, carries no signal} 620 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 880 860 0 0 {name=C9 model=cap_cmim w=8.78e-6 l=8.78e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 860 0 0 {name=C9 model=cap_cmim w=8.91e-6 l=8.91e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 880 830 0 0 {name=l93 lab=outp}
 C {lab_pin.sym} 880 890 0 0 {name=l94 lab=db1}
 T {2 units, bottom plate on the switch side} 840 905 0 0 0.15 0.15 {}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 1520 860 0 0 {name=l104 lab=dlyb1b}
 C {lab_pin.sym} 1560 890 0 0 {name=l105 lab=outp}
 C {lab_pin.sym} 1560 860 0 0 {name=l106 lab=vss}
 T {keeper: holds the off unit at the output for the dc point, carries no signal} 1500 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1760 860 0 0 {name=C10 model=cap_cmim w=8.78e-6 l=8.78e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 860 0 0 {name=C10 model=cap_cmim w=8.91e-6 l=8.91e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1760 830 0 0 {name=l107 lab=outp}
 C {lab_pin.sym} 1760 890 0 0 {name=l108 lab=db2}
 T {4 units, bottom plate on the switch side} 1720 905 0 0 0.15 0.15 {}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 2400 860 0 0 {name=l118 lab=dlyb2b}
 C {lab_pin.sym} 2440 890 0 0 {name=l119 lab=outp}
 C {lab_pin.sym} 2440 860 0 0 {name=l120 lab=vss}
 T {keeper: holds the off unit at the output for the dc point, carries no signal} 2380 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2640 860 0 0 {name=C11 model=cap_cmim w=8.78e-6 l=8.78e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2640 860 0 0 {name=C11 model=cap_cmim w=8.91e-6 l=8.91e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 2640 830 0 0 {name=l121 lab=outp}
 C {lab_pin.sym} 2640 890 0 0 {name=l122 lab=db3}
 T {8 units, bottom plate on the switch side} 2600 905 0 0 0.15 0.15 {}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 3280 860 0 0 {name=l132 lab=dlyb3b}
 C {lab_pin.sym} 3320 890 0 0 {name=l133 lab=outp}
 C {lab_pin.sym} 3320 860 0 0 {name=l134 lab=vss}
 T {keeper: holds the off unit at the output for the dc point, carries no signal} 3260 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3520 860 0 0 {name=C12 model=cap_cmim w=8.78e-6 l=8.78e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3520 860 0 0 {name=C12 model=cap_cmim w=8.91e-6 l=8.91e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 3520 830 0 0 {name=l135 lab=outp}
 C {lab_pin.sym} 3520 890 0 0 {name=l136 lab=db4}
 T {16 units, bottom plate on the switch side} 3480 905 0 0 0.15 0.15 {}

@@ -24,12 +24,12 @@ C {lab_pin.sym} -80 -100 0 0 {name=l5 lab=vcm}
 C {lab_pin.sym} -80 -60 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} -80 -20 0 0 {name=l7 lab=vdda}
 C {lab_pin.sym} 80 -20 0 0 {name=l8 lab=vss}
-T {main part of R_L (3.97 kohm); the lattice holds the trimmed legs} 0 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 w=1e-6 l=15.09e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {main part of R_L (4.6 kohm); the lattice holds the trimmed legs} 0 80 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R1 w=1e-6 l=17.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l9 lab=latp}
 C {lab_pin.sym} 0 230 0 0 {name=l10 lab=sump}
-T {with the legs at code 16: 13.5 V/V from y} -40 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 220 200 0 0 {name=R2 w=1e-6 l=15.09e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {with the legs at code 16: 12.4 V/V from y at dc, the band-edge leakage optimum at typical} -40 245 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 220 200 0 0 {name=R2 w=1e-6 l=17.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 170 0 0 {name=l11 lab=latn}
 C {lab_pin.sym} 220 230 0 0 {name=l12 lab=sumn}
 T {R_L main} 180 245 0 0 0.15 0.15 {}
