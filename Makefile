@@ -3,7 +3,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist test stage check trim duty crossed layout clean
+.PHONY: all setup netlist test stage check trim duty crossed layout gds clean
 all: netlist
 
 setup:
@@ -54,7 +54,10 @@ crossed: netlist
 # the residue path drawn in Magic; Magic leaves EXTBlock out of the GDS, so it is added after
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/subtractor.gds
+layout: build/extracted/lattice.merged.spice build/extracted/subtractor.merged.spice
+
+# the drawing alone, without extraction, as the layout fault needs
+gds: build/layout/subtractor.gds
 
 build/layout/subtractor.gds: layout/residue_path.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -64,6 +67,11 @@ build/layout/subtractor.gds: layout/residue_path.tcl layout/extblock.py
 	@grep -q '^drawn subtractor' build/layout/magic.log || { grep -i error build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/lattice.gds
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# the stage simulates Magic's extraction with parallel fingers merged (layout/merge_fingers.py)
+build/extracted/%.merged.spice: build/layout/subtractor.gds layout/merge_fingers.py
+	signoff extract signoff/residue_path.toml $*
+	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # the picture in doc/
 doc/layout.png: build/layout/subtractor.gds layout/plot.py

@@ -438,19 +438,33 @@ Summer output common mode 33 to 49 mV off vcm at ss and 1.14 V
    point fell into a state with both outputs at 0 V at ss, -40 C.
 
 
-Trim optimum at the end of the banks (open)
+Trim optimum at the end of the banks
    With the preamplified quantizer and the DAC and summer repairs, ``make trim`` (commit
    4e61e3c) found the codes 31/2 at tt, 21/0 at slow and 31/6 at fast, where the plan
-   puts tt at 16/16, slow near 7 and fast near 27. The optimum has moved about 13 delay
+   puts tt at 16/16, slow near 7 and fast near 27. The optimum had moved about 13 delay
    steps up (+26% of the code-16 tau) and about 9% down in gain at every process corner,
-   so at fast the delay bank runs out and the procedure stops at -24.3 dBFS, while tt
-   (-51.9 dBFS) and slow (-53.2 dBFS) reach the fit floor. The replayed residue matched
-   the whole stage to 57 to 63 dB under the tone at codes 16 and 16, so the shift is in
-   the circuits, not the replay. At codes 16 and 16 the residue tone read -21.8 dBFS at
-   tt on the quantizer repair alone and -19.0 dBFS after the DAC and summer repairs. The
-   banks were centred on the first cut's loop. The delay and gain of the DAC path against
-   the lattice must be measured directly (y against the residue DAC current at the tone)
-   to find which block moved them, and the lattice or that block re-centred.
+   so at fast the delay bank ran out and the procedure stopped at -24.3 dBFS. The
+   replayed residue matched the whole stage to 57 to 63 dB under the tone at codes 16
+   and 16, so the shift was in the circuits, not the replay.
+
+   Measured on the tt record of that search: the lattice path alone (AC, real subtractor
+   and residue DAC) gives 13.59 V/V from y at 100 kHz, 1.509 times the inter-stage gain,
+   so k_PD sat on its nominal. The quantizer is on its nominal too: the decoded code
+   against y at the sampling instants has the same tone ratio as its least-squares slope
+   (22.38 codes/V both) and 0.5 degrees of phase. The ELD latch fires 0.53 Ts after the
+   sampling edge (comparator output 0.36 ns, ELD latch 0.27 ns after the falling edge),
+   as planned. What moved is y between the samples: the tone of the continuous y that the
+   lattice carries is 4.2% larger than, and leads by 9.25 degrees (4.1 ns at 6.2 MHz),
+   the tone of y at the sampling instants, which is what the DAC path carries. The
+   behavioural model of the plan has no such difference, so the banks were centred on a
+   lattice delay 4 ns short.
+
+   The banks were re-centred on the measured optimum. Matching the band-edge phasor of
+   the lattice path (AC, 6.2 MHz) to the one at the old codes 30.7/1.8 gave 36 fixed
+   units of 8.91 um (was 26 of 8.78 um, 52 units at code 16, 1.92% a code) and a main
+   R_L of 17.55 um (was 15.09 um, k_PD at code 16 lowered 9%). Replayed on the same tt
+   record, codes 16/16 read -49.95 dBFS and the four neighbouring codes -37.6 to
+   -44.1 dBFS, against -51.90 dBFS at the old codes 31/2 on the old banks.
 
 Quantizer bench at fast lost its time step (open)
    On the preamplified slices the quantizer bench at fast lost its time step on vcm at

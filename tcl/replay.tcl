@@ -14,10 +14,8 @@ namespace eval replay {
     variable levels {integrator summer quantizer dac resdac stage}
     variable source {}
 
-    # rppd devices of the residue path whose mismatch draw both decks print
-    variable drawn {
-        xlattice.xr1.nr1 xlattice.xr2.nr1 xsub.xr1.nr1 xsub.xr2.nr1 xsub.xr3.nr1 xsub.xr4.nr1
-    }
+    # instances of the residue path whose rppd devices' mismatch draw both decks print
+    variable drawn {lattice xlattice subtractor xsub}
 }
 
 # Copies the levels above the leaf cells, the stage fixture and the residue-path
@@ -61,13 +59,29 @@ proc replay::trim_point {} {
 
 # A figure that depends on the mismatch draw alone: a weighted sum of the rsh draws of
 # the lattice arms, R_L and R_f. prefix is "xstage." in the whole stage, "" in the replay.
-proc replay::draw_lines {prefix} {
+# The first three rppd devices of the lattice and of the subtractor, by their names in the
+# netlist the deck reads (schematic or extracted).
+proc replay::draw_lines {prefix netlist} {
     variable drawn
+    set text [spicerun::slurp $netlist]
     set terms {}
     set weight 1
-    foreach device $drawn {
-        lappend terms "$weight * @n.$prefix$device\[nsmm_rsh\]"
-        incr weight
+    foreach {cell instance} $drawn {
+        if {![regexp -lineanchor "^\\.subckt $cell .*?^\\.ends" $text body]} {
+            error "replay: no subcircuit $cell in $netlist"
+        }
+        set found 0
+        foreach line [split $body \n] {
+            if {$found == 3} break
+            if {[regexp -nocase {^(x\S+)\s+\S+\s+\S+\s+\S+\s+rppd\s} $line -> name]} {
+                lappend terms "$weight * @n.$prefix$instance.[string tolower $name].nr1\[nsmm_rsh\]"
+                incr weight
+                incr found
+            }
+        }
+        if {$found < 3} {
+            error "replay: fewer than three rppd devices in $cell of $netlist"
+        }
     }
     return "let mismatch_draw = [join $terms { + }]\nprint mismatch_draw"
 }
@@ -113,7 +127,7 @@ set num_threads=1
 save resp resn [join $saves]
 tran 1n [stop_time] 0 0.5n uic
 rusage time
-[draw_lines xstage.]
+[draw_lines xstage. $netlist]
 wrdata $data [join $columns]
 echo finished = 1
 .endc
@@ -237,7 +251,7 @@ set num_threads=1
 save resp resn
 tran 1n [stop_time] 0 0.5n uic
 rusage time
-[draw_lines {}]
+[draw_lines {} $netlist]
 wrdata $data v(resp,resn)
 echo finished = 1
 .endc
