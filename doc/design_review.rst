@@ -212,7 +212,11 @@ Each finding is a failing case seen in simulation.
    * - F9
      - Three loop benches found their operating points only by the transient fallback.
      - misleads seven loop rows
-     - A DC path and a converged operating point in every loop bench.
+     - A DC path and a converged operating point in every loop bench. The summer loop
+       bench at slow (commit 140112d) still takes the fallback, whose state matched a
+       supply-ramp transient within 0.5 uV when it was first found. The cause lies in the subtractor, not in the lattice
+       (doc/failures.rst, Loop benches on the transient fallback), listed in
+       signoff/pending.
      - Loop benches without signoff's fallback note.
 
 Review of the revised plan
@@ -237,7 +241,8 @@ Review of the revised plan
      - misleads leakage_mismatch
      - Bias, lattice, subtractor, residue DAC and quantizer are expanded first, in that
        order, in the stage and in every replay. Both decks print a figure of the draw
-       alone (the rsh draws of the lattice arms, R_L and R_f), which must agree, and the
+       alone (the rsh draws of the first three rppd devices of the lattice and of the
+       subtractor, by their names in the extracted netlists), which must agree, and the
        replay is checked as a phasor.
      - ``trim_search`` and ``trim`` benches print ``mismatch_draw`` and
        ``replay_error_db``, and fail when the draws differ.

@@ -328,7 +328,12 @@ Loop benches on the transient fallback
    fallback. rshunt = 1e11 and nodesets on the bias block fixed every corner but the
    summer loop at slow and the subtractor loop at slow, where the fallback state matches
    a supply-ramp transient of the same circuit within 0.5 uV. A pull to vcm on those
-   nodes in the lattice is the fix at the cause; it is not made yet.
+   nodes in the lattice was taken for the fix at the cause. It is not: in the summer
+   loop deck at slow (extracted residue path, commit 140112d) the operating point
+   converges at once with both subtractors replaced by resistors and the lattices kept,
+   and still needs the fallback with the lattices replaced by resistors and the
+   subtractors kept. Nodesets at the fallback's own voltages on every subtractor node
+   did not help. The subtractor's operating point is open.
 
 Quantizer with preamplifiers not in the stage
    Each slice now has a preamplifier (one pair compares yp with t_k, the other yn with
