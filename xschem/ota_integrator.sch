@@ -24,12 +24,12 @@ C {lab_pin.sym} 520 30 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 480 0 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 520 0 0 0 {name=l8 lab=vss}
 T {300 uA tail, 18 fingers like M1} 540 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M3 l=0.5u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M3 l=0.5u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l9 lab=cmtail}
 C {lab_pin.sym} 1020 30 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l11 lab=ibias}
 C {lab_pin.sym} 1020 0 0 0 {name=l12 lab=vss}
-T {cmfb tail in triode at slow: 15u centres the output common mode over the corners} 1040 -50 0 0 0.2 0.2 {}
+T {2u fingers like M2, 7 of them centre the output common mode over the corners} 1040 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M4 l=0.5u w=84u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} 1520 30 0 0 {name=l14 lab=vss}
@@ -100,14 +100,14 @@ C {lab_pin.sym} 1020 630 0 0 {name=l56 lab=outn}
 C {lab_pin.sym} 980 600 0 0 {name=l57 lab=firstn}
 C {lab_pin.sym} 1020 600 0 0 {name=l58 lab=vdda}
 T {gm near 9 mS at 700 uA, low vsg for cascode headroom} 1040 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=C1 model=cap_cmim w=20.00e-6 l=20.00e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=C1 model=cap_cmim w=19.8e-6 l=19.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 570 0 0 {name=l59 lab=zerop}
 C {lab_pin.sym} 1500 630 0 0 {name=l60 lab=outp}
-T {0.6 pF sets gbw near 350 MHz} 1540 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=C2 model=cap_cmim w=20.00e-6 l=20.00e-6 m=1 spiceprefix=X}
+T {0.59 pF sets gbw near 350 MHz, trimmed to win back what C5 and C6 cost} 1540 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=C2 model=cap_cmim w=19.8e-6 l=19.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=l61 lab=zeron}
 C {lab_pin.sym} 2000 630 0 0 {name=l62 lab=outn}
-T {0.6 pF sets gbw near 350 MHz} 2040 550 0 0 0.2 0.2 {}
+T {0.59 pF sets gbw near 350 MHz, trimmed to win back what C5 and C6 cost} 2040 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2500 600 0 0 {name=R2 w=2.00e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 570 0 0 {name=l63 lab=firstp}
 C {lab_pin.sym} 2500 630 0 0 {name=l64 lab=zerop}
@@ -132,13 +132,13 @@ C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=C4 model=cap_cmim w=8.20e-6 l=8.20
 C {lab_pin.sym} 2000 870 0 0 {name=l73 lab=outn}
 C {lab_pin.sym} 2000 930 0 0 {name=l74 lab=cmsense}
 T {100 fF, keeps the cmsense pole off the cm loop} 2040 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 900 0 0 {name=M15 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 900 0 0 {name=M15 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 870 0 0 {name=l75 lab=cmctl}
 C {lab_pin.sym} 2520 930 0 0 {name=l76 lab=cmtail}
 C {lab_pin.sym} 2480 900 0 0 {name=l77 lab=cmsense}
 C {lab_pin.sym} 2520 900 0 0 {name=l78 lab=vss}
-T {4u lifts cmtail at slow, low gm holds the cm crossing under the cmctl pole} 2540 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M16 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6u centres the output common mode over the corners with the 7-finger tail} 2540 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M16 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l79 lab=cmref}
 C {lab_pin.sym} 20 1230 0 0 {name=l80 lab=cmtail}
 C {lab_pin.sym} -20 1200 0 0 {name=l81 lab=vcm}
@@ -172,3 +172,11 @@ C {sg13g2_pr/rppd.sym} 4500 1500 0 0 {name=R9 w=2e-6 l=34.2e-6 model=rppd body=v
 C {lab_pin.sym} 4500 1470 0 0 {name=l206 lab=vdda}
 C {lab_pin.sym} 4500 1530 0 0 {name=l207 lab=degr}
 T {4.5k, three load resistors for the 1/3 diode} 4540 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5000 1500 0 0 {name=C5 model=cap_cmim w=25.5e-6 l=25.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5000 1470 0 0 {name=l216 lab=vdda}
+C {lab_pin.sym} 5000 1530 0 0 {name=l217 lab=degp}
+T {1 pF bypasses R6 above 100 MHz, a lead for the cm loop well outside the signal band} 5040 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5500 1500 0 0 {name=C6 model=cap_cmim w=25.5e-6 l=25.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5500 1470 0 0 {name=l218 lab=vdda}
+C {lab_pin.sym} 5500 1530 0 0 {name=l219 lab=degn}
+T {1 pF bypasses R7 above 100 MHz, a lead for the cm loop well outside the signal band} 5540 1450 0 0 0.2 0.2 {}
