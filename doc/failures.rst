@@ -393,15 +393,27 @@ Crossed corners
    and lost its time step on clk at ff, 85 C, 1.14 V. None is mended yet; they are listed in
    signoff/pending. The README gives the figures.
 
-Integrator CMFB at the crossed corners (open)
-   The integrator's CMFB tail has 3 um fingers against 2 um in its mirror and runs in
-   triode at cold, slow corners (57 to 60 mV of vds), so the sense pair's split moves with
-   the corner: +31.8 mV at ss, bcs, -40 C and -30.6 mV at ff, wcs, 1.26 V, 85 C (operating
-   point decks of the integrator_loop bench). A 2 um-finger tail (14u, ng=7) with an 8 um
-   pair brought the offset to -15 to +10 mV over seven corners, but the common-mode phase
-   margin fell to 37.9 degrees at fast, and sense capacitors two and three times larger
-   recovered only 4 to 6 degrees. The sheet is unchanged; the common-mode loop needs its
-   compensation reworked once the tail is out of triode.
+Integrator CMFB at the crossed corners
+   The CMFB tail had 3 um fingers against 2 um in its mirror and ran at 57 to 60 mV of
+   vds at ss, bcs, -40 C, so it did not follow the main tail across the corners: the
+   output common mode sat +31.7 mV off at ss, bcs, 1.14 V, -40 C and -30.5 mV off at
+   ff, wcs, 1.26 V, 85 C. A tail of seven 2 um fingers (the main tail's geometry, 7/18 of
+   its width) with a 6 um pair brought the offset to -12.2 to +15.8 mV over the three
+   corners and four crossings, but left 38 to 43 degrees of common-mode margin at fast.
+   1 pF across each load degeneration resistor gives the common-mode loop a lead near
+   106 MHz, for 62.3 to 91.6 degrees. Those capacitors took about 1% of GBW at fast,
+   which Miller capacitors trimmed to 0.59 pF won back (integrator_loop bench on commit
+   b18b582: offset -7.2/+6.5/-10.9 mV, CM margin 64.8/76.5/62.3 degrees, GBW 344/341/357
+   MHz at tt/slow/fast). The OTA's noise group read 16.34 against 16.33 uV at fast.
+
+   Tried and dropped: one load finger of three moved from cmctl to cmref cut the
+   common-mode loop gain to a third, tripled the offset's sensitivity to current errors
+   (+25 mV at tt, +69 mV at fast), peaked the common-mode response 4 to 12 dB and left
+   the outputs 198 mV off at fast after the supply ramp. A 20 um pair matched to the
+   input pair's current density ran itself in triode at ff, 1.14 V, 85 C (38 mV of vds),
+   because the degenerated diode leaves cmctl at 0.32 V, and gave +61 mV of offset.
+   300 fF sense capacitors with an 8 um pair raised the margin at fast only from 43.1 to
+   49.8 degrees and took 1.3 MHz of GBW.
 
 Main DAC noise 38 uV
    The main DAC cells and their common-mode sinks read 38.4, 40.5 and 36.1 uV (tt, slow,
