@@ -17,7 +17,8 @@ set overrides [replay::trim_point]
 # record
 set deck $dir/record.sp
 set data [replay::stage_deck $deck $header $netlist 16 16 $overrides]
-set values [spicerun::run $deck {finished mismatch_draw}]
+lassign [spicerun::run_tolerant $deck {finished mismatch_draw}] values retries
+puts "record_retries = $retries"
 set stage_draw [dict get $values mismatch_draw]
 set rows [sinefit::read_columns $data 66]
 set stage [replay::measure $rows]
