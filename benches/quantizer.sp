@@ -231,10 +231,11 @@ echo "power_vdda_mw = $&power_vdda"
 echo "power_vddd_mw = $&power_vddd"
 
 * at the trim point, this process at 27 C and 1.2 V
-option temp=27
 alterparam vdd=1.2
 alterparam vddd=1.2
 reset
+* reset reloads the deck's own temperature, so the option must follow it
+option temp=27
 tran 1n 2150n uic
 meas tran supply_d find v(vddd_q) at=390n
 meas tran supply_a find v(vdda_q) at=390n
