@@ -118,7 +118,7 @@ rdlyb3 xlat.db3 vcm 10g
 .nodeset v(olap)={vdd/2} v(olan)={vdd/2} v(yp)={vdd/2} v(yn)={vdd/2} v(resp)={vdd/2} v(resn)={vdd/2}
 .nodeset v(xota.firstp)={vdd-0.57} v(xota.firstn)={vdd-0.57} v(xolota.firstp)={vdd-0.57}
 .nodeset v(xolota.firstn)={vdd-0.57} v(xsum.xota.firstp)={vdd-0.58} v(xsum.xota.firstn)={vdd-0.58}
-.nodeset v(xsub.xx1_firstp)={vdd-0.55} v(xsub.xx1_firstn)={vdd-0.55}
+.nodeset v(xsub.xx1.firstp)={vdd-0.55} v(xsub.xx1.firstn)={vdd-0.55}
 .nodeset v(xlat.gainb0)={vdd} v(xlat.gainb1)={vdd} v(xlat.gainb2)={vdd} v(xlat.gainb3)={vdd}
 .nodeset v(xlat.gainb4)=0 v(xlat.da0)={vdd/2} v(xlat.da1)={vdd/2} v(xlat.da2)={vdd/2}
 .nodeset v(xlat.da3)={vdd/2} v(xlat.da4)={vdd/2} v(xlat.db0)={vdd/2} v(xlat.db1)={vdd/2}

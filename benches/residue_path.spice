@@ -9,3 +9,9 @@ xsub latp latn sump sumn resp resn vcm ibn_sub vdda 0 subtractor
 xresdac m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
 + mb1 mb2 mb3 mb4 mb5 mb6 mb7 mb8 mb9 mb10 mb11 mb12 mb13 mb14 mb15
 + sump sumn ibp_res ibn_res vdda vddd 0 resdac
+
+* estimated wire loads, as in the stage
+cwlp latp 0 30f
+cwln latn 0 30f
+cwrp resp 0 20f
+cwrn resn 0 20f

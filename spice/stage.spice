@@ -80,8 +80,11 @@ xdac m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
 + eb1 eb2 eb3 eb4 eb5 eb6 eb7 eb8 eb9 eb10 eb11 eb12 eb13 eb14 eb15
 + mainp mainn eldp eldn ibp_main ibp_eld ibn_main ibn_eld vdda vddd vss dac
 
-* estimated wire loads between blocks; the lattice and subtractor carry their own
-* extracted wiring
+* estimated wire loads between blocks
+cwlp latp vss 30f
+cwln latn vss 30f
+cwrp resp vss 20f
+cwrn resn vss 20f
 cwclkr clkr vss 50f
 cwclkrb clkrb vss 50f
 cwm1 m1 vss 20f
