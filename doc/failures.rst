@@ -502,3 +502,17 @@ Whole stage lost its time step on the supply ramp in mismatch samples
    its found codes still lost the step at 12.35 ns, so the trim bench reruns a deck that
    loses its step with a 10 uV voltage tolerance and then with reltol 1e-4; each carried
    that deck past the ramp. reltol 1e-4 from the start costs 2.4 times the CPU time.
+
+Trim search on the extracted residue path too slow
+   With signoff/stage.toml on the extracted lattice and subtractor (parallel fingers and
+   capacitor units merged into m-multiplied instances, 1,414 lattice devices in 132
+   instances), the whole stage ran the function bench at tt at 395 CPU seconds per us
+   and read +0.289 dB and k_q 1.495 (commit 140112d). The replay of the residue path
+   alone, which took about 3 minutes of one core on the schematic cells, had not
+   finished after 8 minutes, and the trim search needs about 15 of them a corner, so the
+   stage went back to the schematic residue path for this session's code table. The
+   extraction's series rppd units (188 in the lattice, each with its own nodes) are the
+   likely cost. Sample 1's whole-stage record on the extracted cells lost its time step
+   at 12.35 ns at the first rerun too and went on at reltol 1e-4, which is why the search
+   now reruns its record as the trim bench does.
+
