@@ -234,8 +234,10 @@ echo "power_vddd_mw = $&power_vddd"
 alterparam vdd=1.2
 alterparam vddd=1.2
 reset
-* reset reloads the deck's own temperature, so the option must follow it
+* reset reloads the deck's own temperature, so the option must follow it; the tighter
+* current tolerance carried the slow trim point through its supply ramp
 option temp=27
+option abstol=1e-10
 tran 1n 2150n uic
 meas tran supply_d find v(vddd_q) at=390n
 meas tran supply_a find v(vdda_q) at=390n

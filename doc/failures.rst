@@ -483,11 +483,25 @@ Trim optimum at the end of the banks
    record, codes 16/16 read -49.95 dBFS and the four neighbouring codes -37.6 to
    -44.1 dBFS, against -51.90 dBFS at the old codes 31/2 on the old banks.
 
-Quantizer bench at fast lost its time step (open)
-   On the preamplified slices the quantizer bench at fast lost its time step on vcm at
-   1.195 us, in the ramp of its first pass (commit 4e61e3c). At slow it reads k_q 1.514,
-   thresholds within 0.035 LSB of their line, and a k_q drift of +1.00% from the slow
-   trim point, outside the +-0.7% of the plan.
+Quantizer trim point at the corner's temperature
+   The quantizer bench set ``option temp=27`` before ``reset``, and ``reset`` reloads
+   the deck's own ``.temp``, so every trim-point pass ran at the corner's temperature and
+   the k_q drift covered only the supply step (1.14 to 1.2 V). The option now follows
+   the reset, and the logs show the trim pass at 27 C. At slow the drift is now +0.64%
+   (k_q 1.5144 at the corner, 1.5047 at the trim point, worst threshold 0.035 LSB, commit
+   of this note's bench), inside the +-0.7% of the plan.
+
+Quantizer bench time step on vcm (open)
+   Newton fails for good at one time point with node vcm named, and which solver setting
+   fails moves with the corner: with reltol 1e-4 alone the slow corner pass runs and the
+   slow trim pass (68.7 ns) and the fast corner pass (1.255 us) fail; with abstol 1e-10 in
+   both passes and bent supply ramps, tt and fast run end to end and the slow corner pass
+   fails at 237 ns; reltol 1e-3, and vntol 1e-5, failed at fast at 985 ns. The bench now
+   takes abstol 1e-10 in its trim pass only, which runs slow end to end. At fast the
+   figures come from the run with abstol 1e-10 in both passes and bent ramps: k_q 1.4850
+   at the corner and 1.4905 at the trim point (drift -0.37%), worst threshold 0.022 LSB.
+   The cause is not found; a rerun with another setting, as the whole-stage decks do,
+   would need the bench as a Tcl command.
 
 Whole stage lost its time step on the supply ramp in mismatch samples
    With the repairs merged, the trim search's whole-stage record lost its time step on
