@@ -488,8 +488,8 @@ Quantizer trim point at the corner's temperature
    the deck's own ``.temp``, so every trim-point pass ran at the corner's temperature and
    the k_q drift covered only the supply step (1.14 to 1.2 V). The option now follows
    the reset, and the logs show the trim pass at 27 C. At slow the drift is now +0.64%
-   (k_q 1.5144 at the corner, 1.5047 at the trim point, worst threshold 0.035 LSB, commit
-   of this note's bench), inside the +-0.7% of the plan.
+   (k_q 1.5144 at the corner, 1.5047 at the trim point, worst threshold 0.035 LSB;
+   quantizer bench as on commit 7fbaf29), inside the +-0.7% of the plan.
 
 Quantizer bench time step on vcm (open)
    Newton fails for good at one time point with node vcm named, and which solver setting
