@@ -21,11 +21,18 @@ set pipes {}
 foreach duty {0.48 0.52} {
     set name duty_[expr {round($duty * 100)}]
     set data [replay::stage_deck $dir/$name.sp $header $netlist $dly $gain "" $duty]
-    lappend pipes $name $data [open "|ngspice -b $dir/$name.sp > $dir/$name.log 2>@1" r]
+    lappend pipes $name $data [open "|ngspice -b $dir/$name.sp 2>@1" r]
 }
+# a pipe opened for reading cannot also send its output to a file, so each run's few
+# lines of output are read here and kept in its log
 foreach {name data pipe} $pipes {
-    if {[catch {close $pipe} message]} {
-        error "duty: ngspice failed on $name ($message)"
+    set output [read $pipe]
+    set failed [catch {close $pipe} message]
+    set log [open $dir/$name.log w]
+    puts -nonewline $log $output
+    close $log
+    if {$failed || ![regexp -line {^finished = 1} $output]} {
+        error "duty: ngspice failed on $name; see $dir/$name.log"
     }
     set fit [replay::measure [sinefit::read_columns $data 66]]
     puts "${name}_leakage_dbfs = [format %.2f [dict get $fit leakage_dbfs]]"
