@@ -116,8 +116,11 @@ project, and says plainly where that bench does not exist yet.
      - The clk pin is specified at 50 +- 2% duty, and the leakage budget carries a
        -42 dB duty term.
      - ``make duty`` runs the ``duty`` bench: the whole stage at typical with the trimmed
-       codes held and the clock at 48% and 52%. The trim table now exists (commit
-       6c67b51), but the duty bench has not been run on it (listed in signoff/pending).
+       codes (16/16) held and the clock at 48% and 52%. On the table of commit aae781c it
+       read -39.2 and -36.3 dBFS (floors -43.9 and -40.7 dBFS; commit cfe1c5b), against
+       -50.4 dBFS at 50% in the trim search's record. That is inside the leakage row's
+       -28 dBFS, but the duty term alone (about -39.6 and -36.6 dBFS) is above the
+       budget's -42 dB share.
    * - R3
      - Model and transistors are compared at the trimmed null, where both readings are
        mostly quantization error with different sequences, so a correct model can miss

@@ -530,3 +530,13 @@ Trim search on the extracted residue path too slow
    at 12.35 ns at the first rerun too and went on at reltol 1e-4, which is why the search
    now reruns its record as the trim bench does.
 
+Planted integrator fault no longer caught
+   The circuit fault planted with the first circuit left out the 100 fF capacitors
+   across the integrator OTA's common-mode sense resistors, which took the common-mode
+   margin to 44.0 and 42.8 degrees at tt and fast. After the CMFB repair (commit
+   b18b582) its patch no longer applied, and rebased on the repaired sheet it left 57.2
+   degrees at fast (integrator_loop bench, commit aae781c with the patch), so the row
+   no longer catches it: the repaired loop does not need those capacitors for its
+   margin. The planted fault now leaves out the repair's two 1 pF lead capacitors
+   instead, which takes the margin at fast to 37.5 degrees (same bench and commit).
+
