@@ -3,7 +3,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist test stage check trim duty crossed layout gds clean
+.PHONY: all setup netlist test stage check trim duty crossed layout extracted clean
 all: netlist
 
 setup:
@@ -54,10 +54,7 @@ crossed: netlist
 # the residue path drawn in Magic; Magic leaves EXTBlock out of the GDS, so it is added after
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/extracted/lattice.merged.spice build/extracted/subtractor.merged.spice
-
-# the drawing alone, without extraction, as the layout fault needs
-gds: build/layout/subtractor.gds
+layout: build/layout/subtractor.gds
 
 build/layout/subtractor.gds: layout/residue_path.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -68,7 +65,10 @@ build/layout/subtractor.gds: layout/residue_path.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py build/layout/lattice.gds
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# the stage simulates Magic's extraction with parallel fingers merged (layout/merge_fingers.py)
+# Magic's extraction with parallel fingers merged (layout/merge_fingers.py), for the stage
+# to simulate in place of the schematics; nothing in make check uses it yet
+extracted: build/extracted/lattice.merged.spice build/extracted/subtractor.merged.spice
+
 build/extracted/%.merged.spice: build/layout/subtractor.gds layout/merge_fingers.py
 	signoff extract signoff/residue_path.toml $*
 	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/$*.spice $@

@@ -480,7 +480,8 @@ Trim optimum at the end of the banks
    the lattice path (AC, 6.2 MHz) to the one at the old codes 30.7/1.8 gave 36 fixed
    units of 8.91 um (was 26 of 8.78 um, 52 units at code 16, 1.92% a code) and a main
    R_L of 17.55 um (was 15.09 um, k_PD at code 16 lowered 9%). Replayed on the same tt
-   record, codes 16/16 read -49.95 dBFS and the four neighbouring codes -37.6 to
+   record with the new sizes put into a copy of its schematic netlist (runs outside the
+   tree), codes 16/16 read -49.95 dBFS and the four neighbouring codes -37.6 to
    -44.1 dBFS, against -51.90 dBFS at the old codes 31/2 on the old banks.
 
 Quantizer trim point at the corner's temperature

@@ -58,9 +58,9 @@ proc replay::trim_point {} {
 }
 
 # A figure that depends on the mismatch draw alone: a weighted sum of the rsh draws of
-# the lattice arms, R_L and R_f. prefix is "xstage." in the whole stage, "" in the replay.
-# The first three rppd devices of the lattice and of the subtractor, by their names in the
-# netlist the deck reads (schematic or extracted).
+# the first three rppd devices of the lattice and of the subtractor, found by their names
+# in the netlist the deck reads (schematic or extracted). prefix is "xstage." in the whole
+# stage, "" in the replay.
 proc replay::draw_lines {prefix netlist} {
     variable drawn
     set text [spicerun::slurp $netlist]

@@ -102,10 +102,10 @@ its tt figures are from the corner pass alone, as tt is its own trim point.
 The drawn lattice (158,640 um^2 with the re-centred banks) and subtractor (51,191 um^2)
 pass the kit's KLayout DRC with no error and match their schematics in netgen, and the
 planted layout fault (two R_L fingers swapped between the p and n arrays) is caught by
-LVS. `make layout` also writes their Magic extraction with parallel fingers and capacitor
-units merged into m-multiplied instances (`layout/merge_fingers.py`, the same circuit to
-nine digits in the lattice AC bench), which the stage can simulate in place of the
-schematics.
+LVS. `make extracted` writes their Magic extraction with parallel fingers and capacitor units
+merged into m-multiplied instances (`layout/merge_fingers.py`, the same circuit as the
+unmerged extraction to nine digits in the lattice AC bench), which the stage can simulate
+in place of the schematics; `make check` does not use it yet.
 
 ### Crossed corners
 
