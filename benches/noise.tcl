@@ -11,6 +11,10 @@ set dir [spicerun::env SIGNOFF_DIR]
 set header [spicerun::env SIGNOFF_HEADER]
 set netlist [spicerun::env SIGNOFF_NETLIST]
 
+# A decade sweep stops at its last grid point under the stop frequency, so the start is
+# chosen for a grid that reaches 6.25 MHz (6.2503 MHz) from under 1 kHz.
+set start 990.6
+
 proc supplies {} {
     return "vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -93,8 +97,10 @@ set num_threads=1
 op
 let x_dc_mv = (v(xp) - v(xn)) * 1e3
 print x_dc_mv
-noise $output vinp dec 10 1k 6.25meg 1
-print all > $dir/$name.txt
+noise $output vinp dec 10 $::start 6.25meg 1
+setplot noise1
+set filetype=ascii
+write $dir/$name.raw all
 .endc
 .end
 "
@@ -151,8 +157,10 @@ set num_threads=1
 op
 let r_dc_mv = (v(resp) - v(resn)) * 1e3
 print r_dc_mv
-noise v(ntf) vyp dec 10 1k 6.25meg 1
-print all > $dir/noise_residue.txt
+noise v(ntf) vyp dec 10 $start 6.25meg 1
+setplot noise1
+set filetype=ascii
+write $dir/noise_residue.raw all
 .endc
 .end
 "

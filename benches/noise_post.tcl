@@ -1,94 +1,129 @@
-# Groups the per-device noise of the noise bench and refers every path to the input.
-# Loop sources are read input-referred at x. Summer and ELD DAC sources are read at y,
-# already shaped by NTF1 in the deck, and enter like quantization error, times k_q (1.5).
-# Residue-path sources are read at the residue pins, shaped the same way, and divided by
-# the inter-stage gain of 9. Bench elements are left out of the stage's figure.
+# Groups the noise of the noise bench and refers every path to the input. Each group is
+# integrated over 1 kHz to 6.25 MHz from its devices' densities (tcl/noiseband.tcl).
+# Loop sources are read at x and referred to the input by the loop's own gain. Summer and
+# ELD DAC sources are read at y, already shaped by NTF1 in the deck, and enter like
+# quantization error, times k_q (1.5). Residue-path sources are read at the residue pins,
+# shaped the same way, and divided by the inter-stage gain of 9. Bench elements are left
+# out of the stage's figure.
+
+source [file join [file dirname [info script]] .. tcl noiseband.tcl]
 
 set dir $::env(SIGNOFF_DIR)
 set kq 1.5
 set ig 9.0
+set low 1e3
+set high 6.25e6
 
-# device totals only: a name that extends another listed name is one of its parts
-proc read_listing {path kind} {
-    if {![file readable $path]} { error "noise_post: $path is missing" }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set values {}
-    foreach line [split $text \n] {
-        if {![regexp "^${kind}_total(?:_(\\S+))?\\s*=\\s*(\\S+)" $line -> device value]} { continue }
-        if {![string is double -strict $value]} { error "noise_post: unreadable value in '$line'" }
-        dict set values $device $value
+# Device densities of one run, each scaled by factor (a number or a list over the grid),
+# after a check that they add up to the circuit's own output density.
+proc listing {name {factor 1.0}} {
+    global dir low high
+    set raw [noiseband::read_raw $dir/$name.raw]
+    set frequency [dict get $raw frequency]
+    set devices [noiseband::devices $raw]
+    set sum 0.0
+    dict for {device density} $devices {
+        set sum [expr {$sum + [noiseband::power $frequency $density $low $high]}]
     }
-    if {![dict exists $values {}]} { error "noise_post: no ${kind}_total in $path" }
-    set totals {}
-    dict for {device value} $values {
-        if {$device eq {}} continue
-        set part 0
-        set cut [string length $device]
-        while {[set cut [string last _ $device [expr {$cut - 1}]]] > 0} {
-            if {[dict exists $values [string range $device 0 [expr {$cut - 1}]]]} { set part 1; break }
-        }
-        if {!$part} { dict set totals $device $value }
+    set circuit [noiseband::power $frequency [dict get $raw vectors onoise_spectrum] $low $high]
+    if {abs($sum - $circuit) > 0.02 * $circuit} {
+        error "noise_post: the device densities of $name add up to [expr {sqrt($sum)}] V, not [expr {sqrt($circuit)}] V"
     }
-    return $totals
+    if {[llength $factor] == 1} { set factor [lrepeat [llength $frequency] $factor] }
+    set referred {}
+    dict for {device density} $devices {
+        dict set referred $device [noiseband::power $frequency [noiseband::scaled $density $factor] $low $high]
+    }
+    return $referred
 }
 
-proc eld_device {device} {
-    expr {[string match *xsum.* $device] || [string match *xdac.xeld* $device]
-          || [string match *xdac.xmseld* $device] || [string match *xdac.xmbpe* $device]
-          || [string match *xdac.xmbne* $device]}
+# input-referred factor of a loop run: its input density over its output density
+proc input_factor {name} {
+    global dir
+    set raw [noiseband::read_raw $dir/$name.raw]
+    set factor {}
+    foreach in [dict get $raw vectors inoise_spectrum] out [dict get $raw vectors onoise_spectrum] {
+        if {$out <= 0} { error "noise_post: $name has no output noise at some frequency" }
+        lappend factor [expr {$in / $out}]
+    }
+    return $factor
 }
 
-proc loop_group {device} {
-    foreach {pattern group} {
-        *xint.xota.* integrator_ota
-        *xint.* rin
-        *xdac.xmain* main_dac
-        *xdac.xmsmain* main_dac
-        *xdac.* main_dac_line
-        *xbias.* bias
-    } {
-        if {[string match $pattern $device]} { return $group }
+proc match {device table} {
+    foreach {pattern name} $table {
+        if {[string match $pattern $device]} { return $name }
     }
     return bench
 }
 
-proc add {name power} {
-    upvar groups groups
-    dict set groups $name [expr {[dict get $groups $name] + $power}]
+set loop_groups {
+    *.xint.xota.* integrator_ota
+    *.xint.* rin
+    *.xdac.xmain* main_dac
+    *.xdac.xmsmain* main_dac
+    *.xdac.xeld* eld
+    *.xdac.xmseld* eld
+    *.xdac.xmbpe* eld
+    *.xdac.xmbne* eld
+    *.xdac.xrdeld* eld
+    *.xdac.xrfeld* eld
+    *.xsum.* eld
+    *.xdac.* main_dac_line
+    *.xbias.* bias
+}
+set summer_parts {
+    *.xsum.xota.* summer_ota
+    *.xsum.* summer_network
+    *.xdac.* eld_dac
+}
+set residue_parts {
+    *.xlattice.xr* lattice_rppd
+    *.xlattice.xm* lattice_switches
+    *.xlattice.xc* lattice_cmim
+    *.xsub.xx1.* subtractor_ota
+    *.xsub.* subtractor_network
+    *.xresdac.* residue_dac
+    *.xbias.* bias
 }
 
 set groups [dict create rin 0.0 integrator_ota 0.0 main_dac 0.0 main_dac_line 0.0 bias 0.0 \
     eld_summer 0.0 residue_path 0.0 bench 0.0]
+set parts [dict create]
+foreach name {summer_ota summer_network eld_dac lattice_rppd lattice_switches lattice_cmim
+        subtractor_ota subtractor_network residue_dac} {
+    dict set parts $name 0.0
+}
 
 # loop path at x, input-referred
-set poly 0.0
-dict for {device value} [read_listing $dir/noise_x.txt inoise] {
-    if {[eld_device $device]} continue
-    add [loop_group $device] [expr {$value * $value}]
-    if {[string match *xint.xr* $device]} { set poly [expr {$poly + $value * $value}] }
+set rin_power 0.0
+dict for {device power} [listing noise_x [input_factor noise_x]] {
+    set group [match $device $loop_groups]
+    if {$group eq "eld"} continue
+    dict set groups $group [expr {[dict get $groups $group] + $power}]
+    if {[string match *.xint.xr* $device]} { set rin_power [expr {$rin_power + $power}] }
 }
-if {$poly <= 0} {
+if {$rin_power <= 0} {
     error "noise_post: the rppd input resistors show no noise"
 }
 
 # summer and ELD DAC at y
-dict for {device value} [read_listing $dir/noise_y.txt onoise] {
-    if {![eld_device $device]} continue
-    set referred [expr {$value * $kq}]
-    add eld_summer [expr {$referred * $referred}]
+dict for {device power} [listing noise_y $kq] {
+    if {[match $device $loop_groups] ne "eld"} continue
+    set part [match $device $summer_parts]
+    dict set parts $part [expr {[dict get $parts $part] + $power}]
+    dict set groups eld_summer [expr {[dict get $groups eld_summer] + $power}]
 }
 
-# residue path at the residue pins
-dict for {device value} [read_listing $dir/noise_residue.txt onoise] {
-    if {![string match x* $device] && ![string match *.x* $device]} {
-        add bench [expr {$value * $value}]
+# residue path at the residue pins; its bias devices are counted once, in the loop's group
+dict for {device power} [listing noise_residue [expr {1.0 / $ig}]] {
+    set part [match $device $residue_parts]
+    if {$part eq "bias"} continue
+    if {$part eq "bench"} {
+        dict set groups bench [expr {[dict get $groups bench] + $power}]
         continue
     }
-    if {[string match *xbias.* $device]} continue
-    set referred [expr {$value / $ig}]
-    add residue_path [expr {$referred * $referred}]
+    dict set parts $part [expr {[dict get $parts $part] + $power}]
+    dict set groups residue_path [expr {[dict get $groups residue_path] + $power}]
 }
 
 set total 0.0
@@ -96,17 +131,20 @@ dict for {group power} $groups {
     puts "${group}_uv = [format %.2f [expr {sqrt($power) * 1e6}]]"
     if {$group ne "bench"} { set total [expr {$total + $power}] }
 }
+dict for {part power} $parts {
+    puts "${part}_uv = [format %.2f [expr {sqrt($power) * 1e6}]]"
+}
 puts "inband_uvrms = [format %.2f [expr {sqrt($total) * 1e6}]]"
 
 # At full-scale code the noise of the DAC units' shared gate line adds up over every
 # unit, so it multiplies the signal. It is compared with one unit's own noise at mid code.
 set line 0.0
-dict for {device value} [read_listing $dir/noise_full.txt inoise] {
-    if {[loop_group $device] eq "main_dac_line"} { set line [expr {$line + $value * $value}] }
+dict for {device power} [listing noise_full [input_factor noise_full]] {
+    if {[match $device $loop_groups] eq "main_dac_line"} { set line [expr {$line + $power}] }
 }
 set unit 0.0
-dict for {device value} [read_listing $dir/noise_x.txt inoise] {
-    if {[string match *xdac.xmain1.* $device]} { set unit [expr {$unit + $value * $value}] }
+dict for {device power} [listing noise_x [input_factor noise_x]] {
+    if {[string match *.xdac.xmain1.* $device]} { set unit [expr {$unit + $power}] }
 }
 puts "dac_line_full_scale_uv = [format %.2f [expr {sqrt($line) * 1e6}]]"
 puts "dac_unit_own_uv = [format %.2f [expr {sqrt($unit) * 1e6}]]"
