@@ -40,7 +40,7 @@ check: netlist layout test
 trim: netlist
 	tclsh benches/trim_table.tcl
 
-# leakage at typical with the trimmed codes and the clock at 48% and 52% duty
+# leakage at typical with the trimmed codes and the clock at 48%, 50% and 52% duty
 duty: netlist
 	signoff sim signoff/stage.toml duty --corner tt
 

@@ -1,5 +1,6 @@
 # Inter-stage gain of the residue path, and the residue of the whole stage at the codes that
-# make trim found for this corner or sample on transistors.
+# make trim found for this corner or sample on transistors. The replay's check against the
+# whole stage at those codes is made by make trim, not here.
 
 source [file join [file dirname [info script]] .. tcl replay.tcl]
 source [file join [file dirname [info script]] .. tcl trimtable.tcl]
@@ -35,7 +36,6 @@ lassign [spicerun::run_tolerant $deck {finished mismatch_draw}] values retries
 puts "stage_retries = $retries"
 set rows [sinefit::read_columns $data 66]
 set stage [replay::measure $rows]
-replay::drive_file $dir/drive.spice $rows
 unset rows
 puts "leakage_dbfs = [format %.2f [dict get $stage leakage_dbfs]]"
 puts "leakage_phase_rad = [format %.4f [dict get $stage phase]]"
@@ -43,13 +43,3 @@ puts "leakage_floor_dbfs = [format %.2f [dict get $stage floor_dbfs]]"
 puts "residue_peak_v = [format %.3f [dict get $stage peak]]"
 puts "dly_code = $dly"
 puts "gain_code = $gain"
-
-# the replay at the held codes, against the whole stage it was recorded from
-set deck $dir/replay_held.sp
-set data [replay::path_deck $deck $header $netlist $dir/drive.spice $dly $gain]
-set replay_values [spicerun::run $deck {finished mismatch_draw}]
-if {[dict get $replay_values mismatch_draw] != [dict get $values mismatch_draw]} {
-    error "trim: the replay draws another die than the whole stage"
-}
-set replayed [replay::measure [sinefit::read_columns $data 2]]
-puts "replay_error_db = [format %.2f [replay::phasor_error_db $replayed $stage]]"

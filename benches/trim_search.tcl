@@ -1,6 +1,8 @@
 # Trim search on transistors by replay, at the trim point of this corner or sample: one
 # whole-stage run at codes 16 and 16 records y and the register outputs, then the tester
 # procedure measures the residue path alone, driven by that record, at each code it asks.
+# A second whole-stage run at the found codes checks the replay there. The table's
+# replay_error_db is the worse of the two checks.
 
 source [file join [file dirname [info script]] .. tcl replay.tcl]
 source [file join [file dirname [info script]] .. tcl tester.tcl]
@@ -49,6 +51,27 @@ if {$error_db > -50} {
 
 set result [tester::trim replay_at]
 set found [replay_at [dict get $result dly] [dict get $result gain]]
+
+# the whole stage at the found codes, and the replay against it there
+set deck $dir/record_found.sp
+set data [replay::stage_deck $deck $header $netlist [dict get $result dly] [dict get $result gain] $overrides]
+lassign [spicerun::run_tolerant $deck {finished mismatch_draw}] values retries
+puts "found_record_retries = $retries"
+if {[dict get $values mismatch_draw] != $stage_draw} {
+    error "trim_search: the record at the found codes draws another die"
+}
+set rows [sinefit::read_columns $data 66]
+set found_stage [replay::measure $rows]
+replay::drive_file $dir/drive.spice $rows
+unset rows
+set found_replay [replay_at [dict get $result dly] [dict get $result gain]]
+set found_error_db [replay::phasor_error_db $found_replay $found_stage]
+puts "found_stage_leakage_dbfs = [format %.2f [dict get $found_stage leakage_dbfs]]"
+puts "found_stage_floor_dbfs = [format %.2f [dict get $found_stage floor_dbfs]]"
+puts "found_replay_error_db = [format %.2f $found_error_db]"
+if {$found_error_db > -50} {
+    error "trim_search: at the found codes the replay misses the whole stage by $found_error_db dB under the tone"
+}
 puts "dly_code = [dict get $result dly]"
 puts "gain_code = [dict get $result gain]"
 puts "measurements = [dict get $result measurements]"
@@ -62,6 +85,6 @@ set row [dict create corner $corner seed $seed dly [dict get $result dly] gain [
     measurements [dict get $result measurements] \
     leakage_dbfs [format %.2f [dict get $found leakage_dbfs]] \
     floor_dbfs [format %.2f [dict get $found floor_dbfs]] \
-    replay_error_db [format %.2f $error_db] mismatch_draw $stage_draw \
+    replay_error_db [format %.2f [expr {max($error_db, $found_error_db)}]] mismatch_draw $stage_draw \
     checksum [replay::checksum $netlist $corner $seed]]
 trimtable::write $dir/trim_row.tsv [list $row] "benches/trim_search.tcl"

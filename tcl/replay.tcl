@@ -43,12 +43,12 @@ proc replay::level {name} {
     return [file join $source $name.spice]
 }
 
-proc replay::stop_time {} {
+proc replay::stop_time {{records 1}} {
     variable ts
     variable tstart
     variable settle
     variable count
-    return [expr {$tstart + ($settle + $count + 1) * $ts}]
+    return [expr {$tstart + ($settle + $records * $count + 1) * $ts}]
 }
 
 # Lines that move a deck to the trim point (the corner's process at 27 C and 1.2 V).
@@ -95,7 +95,7 @@ proc replay::drive_nodes {} {
 
 # Whole stage at the band-edge tone, recording the residue and the nodes that drive the
 # residue path.
-proc replay::stage_deck {path header netlist dly gain {overrides ""} {duty 0.5}} {
+proc replay::stage_deck {path header netlist dly gain {overrides ""} {duty 0.5} {records 1}} {
     variable root
     variable levels
     variable ts
@@ -125,7 +125,7 @@ $includes.include [level stage_fixture]
 .control
 set num_threads=1
 save resp resn [join $saves]
-tran 1n [stop_time] 0 0.5n uic
+tran 1n [stop_time $records] 0 0.5n uic
 rusage time
 [draw_lines xstage. $netlist]
 wrdata $data [join $columns]
@@ -260,15 +260,16 @@ echo finished = 1
     return $data
 }
 
-# One value a clock over the fitted window: the residue averaged over ten points of each
-# period.
-proc replay::per_clock {rows} {
+# One value a clock over the fitted window (window counts records of count clocks after
+# the settling clocks): the residue averaged over ten points of each period.
+proc replay::per_clock {rows {window 0}} {
     variable ts
     variable tstart
     variable settle
     variable count
     set clocks {}
-    for {set k $settle} {$k < $settle + $count} {incr k} {
+    set first [expr {$settle + $window * $count}]
+    for {set k $first} {$k < $first + $count} {incr k} {
         set times {}
         for {set j 0} {$j < 10} {incr j} {
             lappend times [expr {$tstart + ($k + ($j + 0.5) / 10.0) * $ts}]
@@ -282,13 +283,13 @@ proc replay::per_clock {rows} {
 
 # Residue phasor of a record: amplitude, phase, leakage in dBFS and its fit floor (the
 # same fit six bins either side of the tone).
-proc replay::measure {rows} {
+proc replay::measure {rows {window 0}} {
     variable cycles
     variable count
     variable ts
     variable tstart
     variable settle
-    set clocks [per_clock $rows]
+    set clocks [per_clock $rows $window]
     set fit [sinefit::fit $clocks $cycles $count]
     set floor {}
     foreach bins {121 133} {
@@ -297,15 +298,65 @@ proc replay::measure {rows} {
     }
     # peak over the settled clocks and the fit, as the start-up transient is no residue
     set peak 0.0
-    set from [expr {$tstart + $settle * $ts}]
+    set from [expr {$tstart + ($settle + $window * $count) * $ts}]
+    set to [expr {$from + $count * $ts}]
     foreach row $rows {
-        if {[lindex $row 0] < $from} continue
+        if {[lindex $row 0] < $from || [lindex $row 0] > $to} continue
         set peak [expr {max($peak, abs([lindex $row 1]))}]
     }
     dict set fit leakage_dbfs [sinefit::leakage_dbfs [dict get $fit amplitude]]
     dict set fit floor_dbfs [lindex [sinefit::worst $floor] 1]
     dict set fit peak $peak
     return $fit
+}
+
+# Mean residue phasor of consecutive records of one run. Each record starts at another
+# phase of the tone, so its phasor is turned back by the tone's advance before averaging.
+# Returns the mean phasor's amplitude, phase, leakage and floor (the same mean at six bins
+# either side of the tone), the phasor of each record, and their standard error.
+proc replay::mean_record {rows records} {
+    variable cycles
+    variable count
+    set pi2 [expr {2.0 * acos(-1.0)}]
+    set sums [dict create]
+    set phasors {}
+    for {set w 0} {$w < $records} {incr w} {
+        set clocks [per_clock $rows $w]
+        foreach {name frequency} [list tone $cycles low [expr {121 / 2048.0}] high [expr {133 / 2048.0}]] {
+            set fit [sinefit::fit $clocks $frequency $count]
+            set turn [expr {[dict get $fit phase] - $pi2 * $frequency * $count * $w}]
+            set x [expr {[dict get $fit amplitude] * cos($turn)}]
+            set y [expr {[dict get $fit amplitude] * sin($turn)}]
+            dict lappend sums $name [list $x $y]
+            if {$name eq "tone"} { lappend phasors [list $x $y] }
+        }
+    }
+    set result [dict create phasors $phasors]
+    foreach name {tone low high} {
+        set sx 0.0
+        set sy 0.0
+        foreach point [dict get $sums $name] {
+            set sx [expr {$sx + [lindex $point 0]}]
+            set sy [expr {$sy + [lindex $point 1]}]
+        }
+        dict set result $name [list [expr {$sx / $records}] [expr {$sy / $records}]]
+    }
+    lassign [dict get $result tone] mx my
+    set spread 0.0
+    foreach point $phasors {
+        set spread [expr {$spread + ([lindex $point 0] - $mx) ** 2 + ([lindex $point 1] - $my) ** 2}]
+    }
+    dict set result standard_error [expr {sqrt($spread / ($records - 1) / $records)}]
+    dict set result amplitude [expr {hypot($mx, $my)}]
+    dict set result phase [expr {atan2($my, $mx)}]
+    dict set result leakage_dbfs [sinefit::leakage_dbfs [dict get $result amplitude]]
+    set floors {}
+    foreach name {low high} {
+        lassign [dict get $result $name] fx fy
+        lappend floors [list $name [sinefit::leakage_dbfs [expr {max(hypot($fx, $fy), 1e-12)}]]]
+    }
+    dict set result floor_dbfs [lindex [sinefit::worst $floors] 1]
+    return $result
 }
 
 # Vector difference of two residue phasors in dB under the applied tone carried at the
