@@ -54,27 +54,29 @@ crossed: netlist
 # the residue path drawn in Magic; Magic leaves EXTBlock out of the GDS, so it is added after
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/subtractor.gds
+layout: build/layout/bias.gds
 
-build/layout/subtractor.gds: layout/residue_path.tcl layout/extblock.py
+build/layout/bias.gds: layout/residue_path.tcl layout/extblock.py
 	@mkdir -p build/layout
-	rm -f build/layout/lattice.gds $@
+	rm -f build/layout/lattice.gds build/layout/subtractor.gds $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/residue_path.tcl > build/layout/magic.log 2>&1
 	@grep '^drawn' build/layout/magic.log
-	@grep -q '^drawn subtractor' build/layout/magic.log || { grep -i error build/layout/magic.log; exit 1; }
+	@grep -q '^drawn bias' build/layout/magic.log || { grep -i error build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/lattice.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/subtractor.gds
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# Magic's extraction with parallel fingers merged (layout/merge_fingers.py), for the stage
-# to simulate in place of the schematics; nothing in make check uses it yet
-extracted: build/extracted/lattice.merged.spice build/extracted/subtractor.merged.spice
+# Magic's extraction with parallel fingers, capacitor units and series resistor segments
+# merged (layout/merge_fingers.py), for the stage to simulate in place of the schematics
+extracted: build/extracted/lattice.merged.spice build/extracted/subtractor.merged.spice \
+    build/extracted/bias.merged.spice
 
-build/extracted/%.merged.spice: build/layout/subtractor.gds layout/merge_fingers.py
+build/extracted/%.merged.spice: build/layout/bias.gds layout/merge_fingers.py
 	signoff extract signoff/residue_path.toml $*
 	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # the picture in doc/
-doc/layout.png: build/layout/subtractor.gds layout/plot.py
+doc/layout.png: build/layout/bias.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/lattice.gds build/layout/subtractor.gds $@
 
 clean:

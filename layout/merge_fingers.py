@@ -1,23 +1,45 @@
-"""Merge the parallel fingers and unit capacitors of a Magic extraction into m-multiplied
-instances, so the whole stage simulates each switch as one device rather than a hundred.
+"""Merge the parallel fingers, unit capacitors and series resistor segments of a Magic
+extraction into single instances, so the whole stage simulates each switch or resistor
+as one device rather than a hundred.
 
 Usage: merge_fingers.py EXTRACTED.spice MERGED.spice
 
-Transistors merge when model, gate, bulk, the unordered drain and source pair and every
-size parameter agree (a finger turned round swaps ad with as and pd with ps); cap_cmim
-units merge when both plates and the size agree. Resistors, wire capacitors and every
-other line pass through unchanged, so all of Magic's capacitance is kept.
+Series rppd segments merge through every inner node that is no port and joins exactly
+two segment ends of the same width, body and b, and nothing else but wire capacitance.
+The merged resistor has the summed length. The inner nodes' wire capacitors move to the
+two ends of the merged resistor, split by their distance along it, so all of Magic's
+capacitance is kept. Transistors then merge when model, gate, bulk, the unordered drain
+and source pair and every size parameter agree (a finger turned round swaps ad with as
+and pd with ps); cap_cmim units and rppd resistors merge when both ends and the size
+agree. Every other line passes through unchanged.
 """
 
 import sys
+from collections import defaultdict
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def number(text):
+    text = text.lower()
+    if text[-1] in UNITS:
+        return float(text[:-1]) * UNITS[text[-1]]
+    return float(text)
+
+
+def params_of(fields):
+    return dict(item.split("=", 1) for item in fields)
+
+
+def is_rppd(fields):
+    return len(fields) >= 5 and fields[0][0] in "Xx" and fields[4] == "rppd"
 
 
 def mos_key(fields):
     name, drain, gate, source, bulk, model = fields[:6]
-    params = dict(item.split("=", 1) for item in fields[6:])
+    params = params_of(fields[6:])
     if (source, drain) < (drain, source):
         drain, source = source, drain
         params = {SWAP.get(key, key): value for key, value in params.items()}
@@ -29,46 +51,175 @@ def cap_key(fields):
     return ("cap", model, top, bottom, tuple(sorted(fields[4:])))
 
 
+def res_key(fields):
+    name, first, second, body, model = fields[:5]
+    first, second = sorted((first, second))
+    return ("res", model, first, second, body, tuple(sorted(fields[5:])))
+
+
+def device_nodes(fields):
+    """Nodes of a device line other than a wire capacitor."""
+    if fields[0][0] in "Xx":
+        for index, field in enumerate(fields[1:], 1):
+            if field in MOS or field in ("rppd", "cap_cmim") or "=" in field:
+                return fields[1:index]
+        return fields[1:-1]
+    return fields[1:3]
+
+
+def merge_series(lines, ports):
+    """Join series rppd segments; returns the new lines and the count of merged chains."""
+    uses = defaultdict(int)
+    ends = defaultdict(list)
+    for index, fields in enumerate(lines):
+        if not fields or fields[0][0] in "*.+" or fields[0][0] in "Cc":
+            continue
+        for node in device_nodes(fields):
+            uses[node] += 1
+        if is_rppd(fields):
+            for node in fields[1:3]:
+                ends[node].append(index)
+
+    def kind(index):
+        fields = lines[index]
+        params = params_of(fields[5:])
+        params.pop("l", None)
+        return (fields[3], tuple(sorted(params.items())))
+
+    # an inner node joins two segment ends and nothing else
+    inner = set()
+    for node, segments in ends.items():
+        if node in ports or node in ("0", "gnd") or len(segments) != 2 or uses[node] != 2:
+            continue
+        first, second = segments
+        if first != second and kind(first) == kind(second):
+            inner.add(node)
+
+    # walk each chain from an outer end
+    taken = set()
+    chains = []
+    for start, fields in enumerate(lines):
+        if start in taken or not fields or not is_rppd(fields):
+            continue
+        a, b = fields[1:3]
+        if a not in inner and b not in inner:
+            continue
+        if a in inner and b in inner:
+            continue
+        outer, node = (a, b) if b in inner else (b, a)
+        path = [start]
+        positions = []
+        length = number(params_of(fields[5:])["l"])
+        while node in inner:
+            positions.append((node, length))
+            following = [i for i in ends[node] if i != path[-1]][0]
+            path.append(following)
+            segment = lines[following]
+            length += number(params_of(segment[5:])["l"])
+            node = segment[2] if segment[1] == node else segment[1]
+        taken.update(path)
+        chains.append((outer, node, path, positions, length))
+
+    moved = {}
+    replace = {}
+    drop = set()
+    for outer, last, path, positions, length in chains:
+        for node, position in positions:
+            moved[node] = (outer, last, position / length)
+        head = lines[path[0]]
+        params = params_of(head[5:])
+        params["l"] = f"{length * 1e6:.6g}u"
+        sizes = [f"{key}={value}" for key, value in params.items()]
+        replace[path[0]] = [head[0], outer, last, head[3], head[4], *sizes]
+        drop.update(path[1:])
+
+    result = []
+    for index, fields in enumerate(lines):
+        if index in drop:
+            continue
+        if index in replace:
+            result.append(replace[index])
+            continue
+        if fields and fields[0][0] in "Cc" and (fields[1] in moved or fields[2] in moved):
+            result.extend(split_capacitor(fields, moved))
+            continue
+        result.append(fields)
+    return result, len(chains), sum(len(chain[2]) for chain in chains)
+
+
+def split_capacitor(fields, moved):
+    """A wire capacitor on inner nodes, shared between the chain ends by distance."""
+    name, first, second, value = fields[:4]
+    shares = [[(first, 1.0)], [(second, 1.0)]]
+    for side, node in enumerate((first, second)):
+        if node in moved:
+            outer, last, fraction = moved[node]
+            shares[side] = [(outer, 1.0 - fraction), (last, fraction)]
+    capacitance = number(value)
+    pieces = []
+    for node_a, weight_a in shares[0]:
+        for node_b, weight_b in shares[1]:
+            share = capacitance * weight_a * weight_b
+            # both ends on one net: no charge moves through it
+            if node_a == node_b or share == 0.0:
+                continue
+            pieces.append([f"{name}_{len(pieces)}", node_a, node_b, f"{share:.6g}", *fields[4:]])
+    return pieces
+
+
 def main(source_path, merged_path):
+    lines = [line.split() for line in open(source_path)]
+    ports = set()
+    for fields in lines:
+        if fields and fields[0].lower() == ".subckt":
+            ports.update(fields[2:])
+    before = sum(1 for fields in lines if fields and fields[0][0] in "Xx")
+    lines, chains, segments = merge_series(lines, ports)
+
     groups = {}
     order = []
-    lines = []
-    for line in open(source_path):
-        fields = line.split()
+    out_lines = []
+    for fields in lines:
         key = None
-        if fields and fields[0][0] in "Xx" and len(fields) >= 6 and fields[5] in MOS:
-            if not any(field.startswith("m=") for field in fields[6:]):
+        if fields and fields[0][0] in "Xx" and not any(field.startswith("m=") for field in fields):
+            if len(fields) >= 6 and fields[5] in MOS:
                 key = mos_key(fields)
-        elif fields and fields[0][0] in "Xx" and len(fields) >= 4 and fields[3] == "cap_cmim":
-            if not any(field.startswith("m=") for field in fields[4:]):
+            elif len(fields) >= 4 and fields[3] == "cap_cmim":
                 key = cap_key(fields)
+            elif is_rppd(fields):
+                key = res_key(fields)
         if key is None:
-            lines.append(line.rstrip("\n"))
+            out_lines.append(" ".join(fields))
             continue
         if key not in groups:
             groups[key] = [fields[0], 0]
             order.append(key)
-            lines.append(key)
+            out_lines.append(key)
         groups[key][1] += 1
 
-    devices = 0
     with open(merged_path, "w") as out:
         out.write(f"* merged by layout/merge_fingers.py from {source_path}\n")
-        for line in lines:
+        for line in out_lines:
             if isinstance(line, str):
                 out.write(line + "\n")
                 continue
             name, count = groups[line]
-            devices += count
             if line[0] == "mos":
                 _, model, drain, gate, source, bulk, params = line
                 nodes = [drain, gate, source, bulk, model]
+                sizes = [f"{key}={value}" for key, value in params]
+            elif line[0] == "res":
+                _, model, first, second, body, params = line
+                nodes = [first, second, body, model]
+                sizes = list(params)
             else:
                 _, model, top, bottom, params = line
                 nodes = [top, bottom, model]
-            sizes = [f"{key}={value}" for key, value in params] if line[0] == "mos" else list(params)
+                sizes = list(params)
             out.write(" ".join([name, *nodes, *sizes, f"m={count}"]) + "\n")
-    print(f"{merged_path}: {devices} devices in {len(order)} instances")
+    after = sum(1 for line in out_lines if not isinstance(line, str) or line[:1] in "Xx")
+    print(f"{merged_path}: {before} devices in {after} instances, "
+          f"{segments} series segments in {chains} resistors")
 
 
 if __name__ == "__main__":

@@ -125,9 +125,9 @@ proc mos {kind w l nf d g s b} {
 }
 
 # rppd unit, upright; a is the top head, b the bottom one. The heads already carry Via1.
-proc rppd {l a b} {
+proc rppd {l a b {w 0.5}} {
     global item
-    set inst [generate rppd [list w 0.5 l $l m 1 nx 1 bar 0 guard 0]]
+    set inst [generate rppd [list w $w l $l m 1 nx 1 bar 0 guard 0]]
     set def $item($inst,def)
     lassign [local $inst [child_label $def R1]] xt yt
     lassign [local $inst [child_label $def R2]] xb yb
@@ -194,23 +194,23 @@ proc comb_drop {net} {
 
 # series chain of rppd units in the order given; units alternate so that every inner
 # node joins two heads in the same channel
-proc chain {l from to count prefix} {
+proc chain {l from to count prefix {w 0.5}} {
     set units {}
     set previous $from
     for {set j 1} {$j <= $count} {incr j} {
         set next [expr {$j == $count ? $to : "${prefix}_$j"}]
         if {$j % 2 == 1} {
-            lappend units [rppd $l $previous $next]
+            lappend units [rppd $l $previous $next $w]
         } else {
-            lappend units [rppd $l $next $previous]
+            lappend units [rppd $l $next $previous $w]
         }
         set previous $next
     }
     return $units
 }
 
-proc dummy_rppd {l} {
-    return [rppd $l vss vss]
+proc dummy_rppd {l {w 0.5}} {
+    return [rppd $l vss vss $w]
 }
 
 # placement and routing of the rows of the current top cell. Every terminal rises or
@@ -434,6 +434,7 @@ proc route {} {
         set between(m1) metal2
         set between(m5) metal4
         array set track_span {}
+        array unset track_pads
         foreach spec $rows {
             foreach inst [lindex $spec 1] {
                 if {$inst eq "spacer"} continue
@@ -453,6 +454,7 @@ proc route {} {
                     rect metal3 [expr {$px - $stub_width / 2.0}] [expr {min($py, $ty)}] [expr {$px + $stub_width / 2.0}] [expr {max($py, $ty)}]
                     centred via3 $px $ty 0.29 0.29
                     set key "$c,$net"
+                    lappend track_pads($key) $px
                     if {![info exists track_span($key)]} {
                         set track_span($key) [list $px $px]
                         if {[info exists spine_x($net)]} {set track_span($key) [list $spine_x($net) $px]}
@@ -468,6 +470,12 @@ proc route {} {
             set ty [snap [track_y $c $track_of($c,$net)]]
             rect metal4 [expr {$a - 0.15}] [expr {$ty - $track_width / 2.0}] [expr {$b + 0.15}] [expr {$ty + $track_width / 2.0}]
             if {[info exists spine_x($net)]} {centred via3 $spine_x($net) $ty 0.3 0.3}
+            # a rising and a falling stub of one net may meet the track side by side;
+            # their pads are bridged, as a gap under 0.21 um fails M3.b
+            set pads [lsort -real $track_pads($key)]
+            foreach a [lrange $pads 0 end-1] b [lrange $pads 1 end] {
+                if {$b - $a > 0.0 && $b - $a < 0.5} {rect metal3 [expr {$a - 0.145}] [expr {$ty - 0.145}] [expr {$b + 0.145}] [expr {$ty + 0.145}]}
+            }
         }
 
         # spines and port labels
@@ -757,4 +765,108 @@ route
 save subtractor
 gds write subtractor.gds
 puts "drawn subtractor: [llength [array names track_span]] track pieces, [llength $ordered] spines, top at [snap $top_y] um"
+
+# bias block
+set top_cell bias
+load $top_cell
+set rows {}
+set ports {vref ibn_int ibn_sum ibn_sub ibn_lad ibn_main ibn_eld ibn_res ibp_lad ibp_main ibp_eld ibp_res vdda vss}
+
+# Miller capacitor: nine 30 um units, the largest that the generator draws, since one
+# plate may not exceed 5625 um2 (MIM.g). Beside them, the tail resistor in two parallel
+# halves of four units and the vcn bias resistor, between dummies.
+set beside [list \
+    [list [dummy_rppd 26.75] {*}[chain 26.75 vdda tail 4 tail_a] {*}[chain 26.75 vdda tail 4 tail_b] [dummy_rppd 26.75]] \
+    [list [dummy_rppd 31.5] {*}[chain 31.5 vdda vcn 2 vcn_r] [dummy_rppd 31.5]] \
+    {}]
+foreach extra $beside {
+    set row {}
+    for {set c 0} {$c < 3} {incr c} {lappend row [cmim_drop 30.0 gate cz]}
+    lappend rows [list 2.0 [concat $row $extra]]
+}
+
+# nmos sink mirror in 4u/4u units, M15 in the middle and every other output mirrored
+# about it
+set sink_drain {14 n14 15 n15 16 n16 17 n17 18 n18}
+set half {14 16 17 18 14 16 17 18}
+set row [list [mos sg13_lv_nmos 4 4 1 vss vss vss vss]]
+foreach unit [concat [lreverse $half] 15 $half] {
+    lappend row [mos sg13_lv_nmos 4 4 1 [dict get $sink_drain $unit] sink vss vss]
+}
+lappend row [mos sg13_lv_nmos 4 4 1 vss vss vss vss]
+lappend rows [list 2.0 $row]
+
+# nmos cascodes, the vcn diode, the error-amplifier loads M3 and M4 as A B B A halves
+# and the second-stage device MA
+set row {}
+lappend row [mos sg13_lv_nmos 64 2 4 sink vcn n14 vss]
+lappend row [mos sg13_lv_nmos 16 2 1 ibp_lad vcn n15 vss]
+lappend row [mos sg13_lv_nmos 64 2 4 ibp_main vcn n16 vss]
+lappend row [mos sg13_lv_nmos 64 2 4 ibp_eld vcn n17 vss]
+lappend row [mos sg13_lv_nmos 64 2 4 ibp_res vcn n18 vss]
+lappend row [mos sg13_lv_nmos 8 2 1 mirror vcn n4 vss]
+lappend row [mos sg13_lv_nmos 8 2 1 a vcn n3 vss]
+lappend row [mos sg13_lv_nmos 2 4 1 vcn vcn vss vss]
+lappend row [mos sg13_lv_nmos 4 8 1 vss vss vss vss]
+foreach drain {n4 n3 n3 n4} {lappend row [mos sg13_lv_nmos 4 8 1 $drain mirror vss vss]}
+lappend row [mos sg13_lv_nmos 4 8 1 vss vss vss vss]
+lappend row [mos sg13_lv_nmos 64 8 8 gate a vss vss]
+lappend rows [list 2.0 $row]
+
+# replica of R_in (nine series units of the input resistor), the nulling resistor as two
+# parallel halves and the vcp bias resistor, each between dummies
+set row [list [dummy_rppd 15.2 2.0]]
+lappend row {*}[chain 15.2 sense vss 9 replica 2.0]
+lappend row [dummy_rppd 15.2 2.0] [dummy_rppd 15.0] [rppd 15.0 cz a] [rppd 15.0 cz a] [dummy_rppd 15.0]
+lappend row [dummy_rppd 12.5] [rppd 12.5 vcp vss] [dummy_rppd 12.5]
+lappend rows [list 1.1 $row]
+
+# pmos cascodes, and the input pair as A B B A halves in wells tied to the tail
+set row {}
+foreach {drain source} {sense p5 ibn_int p6 ibn_sum p7 ibn_sub p8 ibn_lad p9 ibn_eld p11 ibn_res p12} {
+    lappend row [mos sg13_lv_pmos 16 2 1 $drain vcp $source vdda]
+}
+lappend row [mos sg13_lv_pmos 64 2 4 sink vcp p13 vdda]
+lappend row [mos sg13_lv_pmos 8 2 1 vdda vdda vdda vdda]
+foreach side {m s s m} {
+    if {$side eq "m"} {
+        lappend row [mos sg13_lv_pmos 16 2 2 mirror vref tail tail]
+    } else {
+        lappend row [mos sg13_lv_pmos 16 2 2 a sense tail tail]
+    }
+}
+lappend row [mos sg13_lv_pmos 8 2 1 vdda vdda vdda vdda]
+lappend rows [list 2.0 $row]
+
+# pmos source mirror in 5u/4u units: M5 in the middle, the 4 I_u output M13 spread
+# through the row, the whole row mirrored about its centre
+set source_drain {5 p5 6 p6 7 p7 8 p8 9 p9 10 ibn_main 11 p11 12 p12 13 p13}
+set half {5 13 6 7 13 8 9 13 10 11 13 12}
+set row [list [mos sg13_lv_pmos 5 4 1 vdda vdda vdda vdda]]
+foreach unit [concat [lreverse $half] $half] {
+    lappend row [mos sg13_lv_pmos 5 4 1 [dict get $source_drain $unit] gate vdda vdda]
+}
+lappend row [mos sg13_lv_pmos 5 4 1 vdda vdda vdda vdda]
+lappend rows [list 2.0 $row]
+
+# second-stage load MB (24 units) with the vcp diode (8 units) spread through it, on two
+# rows, the upper one the lower one turned end for end
+set half {mb mb mb vcp mb mb mb vcp mb mb mb vcp mb mb mb vcp}
+foreach order [list $half [lreverse $half]] {
+    set row [list [mos sg13_lv_pmos 1 8 1 vdda vdda vdda vdda]]
+    foreach unit $order {
+        if {$unit eq "mb"} {
+            lappend row [mos sg13_lv_pmos 1 8 1 gate vcp vdda vdda]
+        } else {
+            lappend row [mos sg13_lv_pmos 1 8 1 vcp vcp vdda vdda]
+        }
+    }
+    lappend row [mos sg13_lv_pmos 1 8 1 vdda vdda vdda vdda]
+    lappend rows [list 2.0 $row]
+}
+
+route
+save bias
+gds write bias.gds
+puts "drawn bias: [llength [array names track_span]] track pieces, [llength $ordered] spines, top at [snap $top_y] um"
 quit -noprompt
