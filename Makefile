@@ -72,12 +72,12 @@ extracted: build/extracted/lattice.merged.spice build/extracted/subtractor.merge
     build/extracted/bias.merged.spice
 
 build/extracted/%.merged.spice: build/layout/bias.gds layout/merge_fingers.py
-	signoff extract signoff/residue_path.toml $*
+	signoff extract -D merged= signoff/residue_path.toml $*
 	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # the picture in doc/
 doc/layout.png: build/layout/bias.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py build/layout/lattice.gds build/layout/subtractor.gds $@
+	$(PYTHON_EXE) layout/plot.py build/layout/lattice.gds build/layout/subtractor.gds build/layout/bias.gds $@
 
 clean:
 	rm -rf build

@@ -6,12 +6,17 @@ Usage: merge_fingers.py EXTRACTED.spice MERGED.spice
 
 Series rppd segments merge through every inner node that is no port and joins exactly
 two segment ends of the same width, body and b, and nothing else but wire capacitance.
-The merged resistor has the summed length. The inner nodes' wire capacitors move to the
-two ends of the merged resistor, split by their distance along it, so all of Magic's
-capacitance is kept. Transistors then merge when model, gate, bulk, the unordered drain
-and source pair and every size parameter agree (a finger turned round swaps ad with as
-and pd with ps); cap_cmim units and rppd resistors merge when both ends and the size
-agree. Every other line passes through unchanged.
+The merged resistor has the summed length plus the body length that matches the heads
+at its inner nodes, so its resistance is that of the segments. A chain of short
+segments, where that length would pass 0.8% of the sum, is left as drawn. The inner
+nodes' wire capacitors move to the two ends of the merged resistor, split by their
+distance along it, so all of Magic's capacitance is kept.
+
+Transistors then merge when model, gate, bulk, the unordered drain and source pair and
+every size but the junctions agree (a finger turned round swaps ad with as and pd with
+ps); cap_cmim units and rppd resistors merge when both ends and the size agree. Devices
+with every terminal on one net are dropped, and wire capacitors between the same two
+nets are summed. Every other line passes through unchanged.
 """
 
 import sys
@@ -20,6 +25,12 @@ from collections import defaultdict
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+# the kit's rppd has 35e-6/w ohm in each head and 260 ohm a square, so the two heads
+# at an inner node weigh as much as 0.269 um of body at any width
+HEAD_LENGTH = 2 * 35e-6 / 260.0
+# beyond this the merged length strays too far from the drawn segments for LVS (1%)
+MOST_ADDED = 0.008
 
 
 def number(text):
@@ -37,13 +48,18 @@ def is_rppd(fields):
     return len(fields) >= 5 and fields[0][0] in "Xx" and fields[4] == "rppd"
 
 
+JUNCTION = ("ad", "as", "pd", "ps")
+
+
 def mos_key(fields):
+    """Key and junction sizes of one finger, drain and source in a fixed order."""
     name, drain, gate, source, bulk, model = fields[:6]
     params = params_of(fields[6:])
     if (source, drain) < (drain, source):
         drain, source = source, drain
         params = {SWAP.get(key, key): value for key, value in params.items()}
-    return ("mos", model, drain, gate, source, bulk, tuple(sorted(params.items())))
+    junction = [number(params.pop(key, "0")) for key in JUNCTION]
+    return ("mos", model, drain, gate, source, bulk, tuple(sorted(params.items()))), junction
 
 
 def cap_key(fields):
@@ -118,7 +134,19 @@ def merge_series(lines, ports):
             length += number(params_of(segment[5:])["l"])
             node = segment[2] if segment[1] == node else segment[1]
         taken.update(path)
-        chains.append((outer, node, path, positions, length))
+        if (len(path) - 1) * HEAD_LENGTH > MOST_ADDED * length:
+            continue
+        if len(path) < 4:
+            chains.append((outer, node, path, positions, length))
+            continue
+        # two halves: lumping a long leg's wire capacitance at its two ends alone moved the
+        # lattice phase by 0.14 degree
+        middle = min(range(len(positions)), key=lambda k: abs(positions[k][1] - length / 2))
+        joint, at = positions[middle]
+        chains.append((outer, joint, path[:middle + 1], positions[:middle], at))
+        chains.append((joint, node, path[middle + 1:],
+                       [(inner_node, position - at) for inner_node, position in positions[middle + 1:]],
+                       length - at))
 
     moved = {}
     replace = {}
@@ -128,7 +156,7 @@ def merge_series(lines, ports):
             moved[node] = (outer, last, position / length)
         head = lines[path[0]]
         params = params_of(head[5:])
-        params["l"] = f"{length * 1e6:.6g}u"
+        params["l"] = f"{(length + (len(path) - 1) * HEAD_LENGTH) * 1e6:.6g}u"
         sizes = [f"{key}={value}" for key, value in params.items()]
         replace[path[0]] = [head[0], outer, last, head[3], head[4], *sizes]
         drop.update(path[1:])
@@ -167,6 +195,35 @@ def split_capacitor(fields, moved):
     return pieces
 
 
+def drop_shorted(lines):
+    """Dummies with every terminal on one net carry no current and load nothing."""
+    kept = []
+    dropped = 0
+    for fields in lines:
+        if fields and fields[0][0] in "Xx" and len(set(device_nodes(fields))) == 1:
+            dropped += 1
+            continue
+        kept.append(fields)
+    return kept, dropped
+
+
+def sum_wire_capacitors(lines):
+    """One wire capacitor for each pair of nets."""
+    totals = {}
+    result = []
+    for fields in lines:
+        if fields and fields[0][0] in "Cc" and len(fields) == 4:
+            pair = tuple(sorted(fields[1:3]))
+            if pair not in totals:
+                totals[pair] = [fields[0], 0.0]
+                result.append(pair)
+            totals[pair][1] += number(fields[3])
+            continue
+        result.append(fields)
+    return [[totals[line][0], *line, f"{totals[line][1]:.6g}"] if isinstance(line, tuple) else line
+            for line in result]
+
+
 def main(source_path, merged_path):
     lines = [line.split() for line in open(source_path)]
     ports = set()
@@ -175,15 +232,18 @@ def main(source_path, merged_path):
             ports.update(fields[2:])
     before = sum(1 for fields in lines if fields and fields[0][0] in "Xx")
     lines, chains, segments = merge_series(lines, ports)
+    lines, dummies = drop_shorted(lines)
+    lines = sum_wire_capacitors(lines)
 
     groups = {}
     order = []
     out_lines = []
     for fields in lines:
         key = None
+        junction = None
         if fields and fields[0][0] in "Xx" and not any(field.startswith("m=") for field in fields):
             if len(fields) >= 6 and fields[5] in MOS:
-                key = mos_key(fields)
+                key, junction = mos_key(fields)
             elif len(fields) >= 4 and fields[3] == "cap_cmim":
                 key = cap_key(fields)
             elif is_rppd(fields):
@@ -192,22 +252,27 @@ def main(source_path, merged_path):
             out_lines.append(" ".join(fields))
             continue
         if key not in groups:
-            groups[key] = [fields[0], 0]
+            groups[key] = [fields[0], 0, [0.0] * len(JUNCTION)]
             order.append(key)
             out_lines.append(key)
         groups[key][1] += 1
+        if junction:
+            groups[key][2] = [total + value for total, value in zip(groups[key][2], junction)]
 
+    # fingers at the ends of a row have larger junctions than inner ones; the merged
+    # device takes their mean, which keeps every total area and perimeter
     with open(merged_path, "w") as out:
         out.write(f"* merged by layout/merge_fingers.py from {source_path}\n")
         for line in out_lines:
             if isinstance(line, str):
                 out.write(line + "\n")
                 continue
-            name, count = groups[line]
+            name, count, junction = groups[line]
             if line[0] == "mos":
                 _, model, drain, gate, source, bulk, params = line
                 nodes = [drain, gate, source, bulk, model]
-                sizes = [f"{key}={value}" for key, value in params]
+                sizes = [f"{key}={total / count:.6g}" for key, total in zip(JUNCTION, junction)]
+                sizes += [f"{key}={value}" for key, value in params]
             elif line[0] == "res":
                 _, model, first, second, body, params = line
                 nodes = [first, second, body, model]
@@ -219,7 +284,7 @@ def main(source_path, merged_path):
             out.write(" ".join([name, *nodes, *sizes, f"m={count}"]) + "\n")
     after = sum(1 for line in out_lines if not isinstance(line, str) or line[:1] in "Xx")
     print(f"{merged_path}: {before} devices in {after} instances, "
-          f"{segments} series segments in {chains} resistors")
+          f"{segments} series segments in {chains} resistors, {dummies} shorted dummies dropped")
 
 
 if __name__ == "__main__":
