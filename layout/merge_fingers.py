@@ -15,8 +15,9 @@ distance along it, so all of Magic's capacitance is kept.
 Transistors then merge when model, gate, bulk, the unordered drain and source pair and
 every size but the junctions agree (a finger turned round swaps ad with as and pd with
 ps); cap_cmim units and rppd resistors merge when both ends and the size agree. Devices
-with every terminal on one net are dropped, and wire capacitors between the same two
-nets are summed. Every other line passes through unchanged.
+with every terminal on one net are dropped, nets that only wire capacitors reach are
+eliminated exactly, and wire capacitors between the same two nets are summed. Every
+other line passes through unchanged.
 """
 
 import sys
@@ -207,6 +208,60 @@ def drop_shorted(lines):
     return kept, dropped
 
 
+def eliminate_floating(lines):
+    """Nets that only wire capacitors reach, gone by a star-mesh transform.
+
+    Magic gives each rppd body a net of its own, tied to nothing but its capacitors
+    (and to ground by 1e15 ohm), which adds an unknown and a dense clique of coupling to
+    every simulation. A node held only by capacitors C_i is replaced exactly by
+    C_i * C_j / sum(C) between each pair of its neighbours.
+    """
+    floating = set()
+    for fields in lines:
+        if fields and fields[0][0] in "Rr" and fields[2] == "0" and number(fields[3]) >= 1e12:
+            floating.add(fields[1])
+    for fields in lines:
+        if fields and fields[0][0] not in "*.+Cc" and not (fields[0][0] in "Rr" and fields[1] in floating):
+            floating.difference_update(fields[1:])
+
+    capacitors = defaultdict(float)
+    names = {}
+    result = []
+    for fields in lines:
+        if fields and fields[0][0] in "Rr" and fields[1] in floating:
+            continue
+        if fields and fields[0][0] in "Cc" and len(fields) == 4:
+            pair = tuple(sorted(fields[1:3]))
+            if pair[0] in floating or pair[1] in floating:
+                capacitors[pair] += number(fields[3])
+                names.setdefault(pair, fields[0])
+                continue
+        result.append(fields)
+
+    around = defaultdict(dict)
+    for (a, b), value in capacitors.items():
+        around[a][b] = around[a].get(b, 0.0) + value
+        around[b][a] = around[b].get(a, 0.0) + value
+    serial = 0
+    for node in sorted(floating):
+        neighbours = around.pop(node, {})
+        total = sum(neighbours.values())
+        for other in neighbours:
+            del around[other][node]
+        others = sorted(neighbours)
+        for index, a in enumerate(others):
+            for b in others[index + 1:]:
+                share = neighbours[a] * neighbours[b] / total
+                around[a][b] = around[a].get(b, 0.0) + share
+                around[b][a] = around[b].get(a, 0.0) + share
+    for a in sorted(around):
+        for b in sorted(around[a]):
+            if a < b and around[a][b] > 0.0:
+                serial += 1
+                result.append([f"Cf{serial}", a, b, f"{around[a][b]:.6g}"])
+    return result, len(floating)
+
+
 def sum_wire_capacitors(lines):
     """One wire capacitor for each pair of nets."""
     totals = {}
@@ -233,6 +288,7 @@ def main(source_path, merged_path):
     before = sum(1 for fields in lines if fields and fields[0][0] in "Xx")
     lines, chains, segments = merge_series(lines, ports)
     lines, dummies = drop_shorted(lines)
+    lines, floating = eliminate_floating(lines)
     lines = sum_wire_capacitors(lines)
 
     groups = {}
@@ -284,7 +340,8 @@ def main(source_path, merged_path):
             out.write(" ".join([name, *nodes, *sizes, f"m={count}"]) + "\n")
     after = sum(1 for line in out_lines if not isinstance(line, str) or line[:1] in "Xx")
     print(f"{merged_path}: {before} devices in {after} instances, "
-          f"{segments} series segments in {chains} resistors, {dummies} shorted dummies dropped")
+          f"{segments} series segments in {chains} resistors, {dummies} shorted dummies dropped, "
+          f"{floating} floating nets eliminated")
 
 
 if __name__ == "__main__":
