@@ -26,6 +26,7 @@ from collections import defaultdict
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+JUNCTION = ("ad", "as", "pd", "ps")
 
 # the kit's rppd has 35e-6/w ohm in each head and 260 ohm a square, so the two heads
 # at an inner node weigh as much as 0.269 um of body at any width
@@ -48,8 +49,6 @@ def params_of(fields):
 def is_rppd(fields):
     return len(fields) >= 5 and fields[0][0] in "Xx" and fields[4] == "rppd"
 
-
-JUNCTION = ("ad", "as", "pd", "ps")
 
 
 def mos_key(fields):
@@ -85,7 +84,8 @@ def device_nodes(fields):
 
 
 def merge_series(lines, ports):
-    """Join series rppd segments; returns the new lines and the count of merged chains."""
+    """Join series rppd segments; returns the new lines, the merged resistors and the
+    segments they replace."""
     uses = defaultdict(int)
     ends = defaultdict(list)
     for index, fields in enumerate(lines):
