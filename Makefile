@@ -54,7 +54,8 @@ crossed: netlist
 # the residue path drawn in Magic; Magic leaves EXTBlock out of the GDS, so it is added after
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/bias.gds
+# the residue path signs off on the merged extraction, so drawing includes it
+layout: extracted
 
 build/layout/bias.gds: layout/residue_path.tcl layout/extblock.py
 	@mkdir -p build/layout
