@@ -7,7 +7,9 @@ source [file join [file dirname [info script]] .. tcl spicerun.tcl]
 set dir [spicerun::env SIGNOFF_DIR]
 set netlist [spicerun::slurp [spicerun::env SIGNOFF_NETLIST]]
 
-set opened [spicerun::rewire $netlist bias XM2 2 sense sense_loop]
+# the pair device on sense, found by its nets, as the extraction renames it
+set pair [spicerun::device_on $netlist bias {a sense tail}]
+set opened [spicerun::rewire $netlist bias $pair 2 sense sense_loop]
 set opened [spicerun::append_to $opened bias {"vloop sense_loop sense dc 0 ac 1"}]
 spicerun::write $dir/opened.spice $opened
 

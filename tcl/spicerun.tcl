@@ -49,6 +49,27 @@ proc spicerun::rewire {netlist subckt device position from to} {
     return [join $out \n]
 }
 
+# The one device inside a subcircuit whose first nets are the given ones, so a bench finds
+# a transistor in a schematic and in an extraction alike. More or fewer than one fails.
+proc spicerun::device_on {netlist subckt nets} {
+    set inside 0
+    set found {}
+    set count [llength $nets]
+    foreach line [split $netlist \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt" && [lindex $words 1] eq $subckt} { set inside 1; continue }
+        if {$inside && $head eq ".ends"} { set inside 0 }
+        if {$inside && [string match x* $head] && [lrange $words 1 $count] eq $nets} {
+            lappend found [lindex $words 0]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "spicerun: [llength $found] devices on $nets in $subckt"
+    }
+    return [lindex $found 0]
+}
+
 # Adds lines just before the .ends of a subcircuit.
 proc spicerun::append_to {netlist subckt lines} {
     set out {}
