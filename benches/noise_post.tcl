@@ -71,27 +71,29 @@ set loop_groups {
     *.xdac.* main_dac_line
     *.xbias.* bias
 }
-set summer_parts {
-    *.xsum.xota.* summer_ota
-    *.xsum.* summer_network
-    *.xdac.* eld_dac
+# the summer and residue-path groups are split by block and device type; the type is read
+# from the noise source's name, which holds the kit's device inside the instance
+proc device_type {device} {
+    if {[regexp {\.nsg13_lv_[np]mos$} $device]} { return mos }
+    if {[regexp {^n\..*\.nr1?$} $device]} { return rppd }
+    if {[regexp {^r\..*\.r1?$} $device]} { return cmim }
+    error "noise_post: no device type for $device"
 }
-set residue_parts {
-    *.xlattice.xr* lattice_rppd
-    *.xlattice.xm* lattice_switches
-    *.xlattice.xc* lattice_cmim
-    *.xsub.xx1.* subtractor_ota
-    *.xsub.* subtractor_network
-    *.xresdac.* residue_dac
-    *.xbias.* bias
-}
+set summer_blocks {*.xsum.* summer *.xdac.* eld_dac}
+set residue_blocks {*.xlattice.* lattice *.xsub.* subtractor *.xresdac.* residue_dac *.xbias.* bias}
 
 set groups [dict create rin 0.0 integrator_ota 0.0 main_dac 0.0 main_dac_line 0.0 bias 0.0 \
     eld_summer 0.0 residue_path 0.0 bench 0.0]
 set parts [dict create]
-foreach name {summer_ota summer_network eld_dac lattice_rppd lattice_switches lattice_cmim
-        subtractor_ota subtractor_network residue_dac} {
+foreach name {summer_mos summer_rppd summer_cmim eld_dac_mos eld_dac_rppd lattice_mos lattice_rppd
+        lattice_cmim subtractor_mos subtractor_rppd subtractor_cmim residue_dac_mos residue_dac_rppd} {
     dict set parts $name 0.0
+}
+proc add_part {block device power} {
+    upvar parts parts
+    set name ${block}_[device_type $device]
+    if {![dict exists $parts $name]} { dict set parts $name 0.0 }
+    dict set parts $name [expr {[dict get $parts $name] + $power}]
 }
 
 # loop path at x, input-referred
@@ -109,20 +111,19 @@ if {$rin_power <= 0} {
 # summer and ELD DAC at y
 dict for {device power} [listing noise_y $kq] {
     if {[match $device $loop_groups] ne "eld"} continue
-    set part [match $device $summer_parts]
-    dict set parts $part [expr {[dict get $parts $part] + $power}]
+    add_part [match $device $summer_blocks] $device $power
     dict set groups eld_summer [expr {[dict get $groups eld_summer] + $power}]
 }
 
 # residue path at the residue pins; its bias devices are counted once, in the loop's group
 dict for {device power} [listing noise_residue [expr {1.0 / $ig}]] {
-    set part [match $device $residue_parts]
-    if {$part eq "bias"} continue
-    if {$part eq "bench"} {
+    set block [match $device $residue_blocks]
+    if {$block eq "bias"} continue
+    if {$block eq "bench"} {
         dict set groups bench [expr {[dict get $groups bench] + $power}]
         continue
     }
-    dict set parts $part [expr {[dict get $parts $part] + $power}]
+    add_part $block $device $power
     dict set groups residue_path [expr {[dict get $groups residue_path] + $power}]
 }
 
