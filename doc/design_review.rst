@@ -268,3 +268,127 @@ Review of the revised plan
      - Gate line filtered (4 kOhm and 2 pF into the units' gates).
      - ``noise`` bench prints ``dac_line_full_scale_uv`` against ``dac_unit_own_uv``. The
        tenth-of-a-unit target is not met (signoff/pending).
+
+Review of the second cut
+------------------------
+
+The second cut was read from a clean-clone CI run, its netlists and its whole-stage
+records, with a one-level ELD step, the clock buffer at 48, 50 and 52% duty, the
+subtractor at full swing at slow and the noise listings integrated again from the device
+densities.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - A one-level ELD step at y overshoots 18.9% and reads 101.4, 99.9 and 98.8% of its
+       final value at 4.5, 4.7 and 4.9 ns, around the next sample, so the clock duty
+       moves the leakage 1.7 times as fast as t_ELD alone. A 7.5-level step is
+       slew-limited and hid it.
+     - costs leakage margin over duty
+     - The summer's Miller zero now sits on the pole of its feedback network and
+       virtual-ground capacitance (2 kOhm nulling resistors, 0.28 pF Miller capacitors,
+       wider second stage). The step settles within +-0.5% of final at the sampling
+       instant, with at most 0.25% between 0.2 ns before and after it.
+     - ``summer_loop`` bench steps the real ELD DAC through a retimer and prints
+       ``eld_fraction_before``, ``_at``, ``_after`` and ``eld_fraction_spread``.
+       ``make duty``.
+   * - G2
+     - The duty bench compared one record at 48% and one at 52% with a 50% reading of
+       another run, all three with fit floors as large as the duty term.
+     - misleads the clock-duty figure
+     - 48, 50 and 52% in one bench, each the mean phasor of four consecutive 256-clock
+       records (each starts at another phase of the tone), each reading with its floor,
+       and the duty term printed as a vector change from 50% with its standard error.
+     - ``make duty`` (``duty`` bench); mean phasor tested in ``tests/replay.test``.
+   * - G3
+     - The noise sweep stopped at 5.012 MHz and the groups were summed from ngspice's
+       per-device totals, which do not add up for the kit's OSDI devices.
+     - misleads the noise row and its repair
+     - Grid from 990.6 Hz, which reaches 6.2503 MHz. Every group is integrated from its
+       devices' densities over 1 kHz to 6.25 MHz (a power law between grid points), and
+       the densities are checked against the circuit's own total. The summer and
+       residue-path groups are split by block and device type.
+     - ``noise`` bench; ``tests/noiseband.test`` (a 10 kOhm resistor, the same resistor
+       through the NTF1 differentiator, a short grid, a missing and two garbled listings).
+   * - G4
+     - The residue path's rows used the undrawn bias block, so they were held on the
+       schematic.
+     - blocks the drawn block's sign-off
+     - The bias block is drawn in the same script, its mirrors, input pair and R_in
+       replica in common centroid with dummies.
+     - ``signoff run signoff/residue_path.toml``, with the planted R_L swap still caught
+       by LVS.
+   * - G5
+     - Every stage row ran on the schematic residue path, and Magic's flat extraction made
+       a replay about three times slower.
+     - blocks leakage, inter-stage gain and stretch as specified
+     - Parallel fingers, capacitor units and series rppd segments merged
+       (``layout/merge_fingers.py``), floating rppd body nets removed by an exact
+       star-mesh step. The merged netlist matches the schematic in LVS and keeps 77 to 95%
+       of Magic's capacitance; a residue-path transient costs about 1.35 times the
+       schematic's. The stage configuration takes it for lattice, subtractor and bias.
+     - ``netlists/`` of every stage run shows ``lattice.spice``, ``subtractor.spice`` and
+       ``bias.spice``; the trim table's checksums cover them.
+   * - G6
+     - The trim bench printed -50.4 dBFS at typical under a fit floor of -44.1 dBFS and
+       the README quoted it as the leakage.
+     - misleads the leakage and stretch figures
+     - A leakage more than 3 dB under its own floor is quoted as under the floor.
+     - ``trim`` bench prints ``leakage_floor_dbfs``; README.
+   * - G7
+     - CI took 14,061 CPU seconds, about 117 minutes on two cores before the logic and
+       the flow.
+     - blocks landing on a two-core machine
+     - The replay at the held codes moved to ``make trim``. ``.ci/run`` prints the CPU
+       seconds of every bench, sampled from ``/proc`` while the check runs, and the total.
+     - ``.ci/run``; README.
+
+Review of the plan revised after the second cut
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - Halving the summer network's impedance leaves the summer OTA's own noise at y, so
+       slow would still read 53 to 54 uV. The residue path had no remedy.
+     - blocks the noise margin
+     - Each group's split is read from its densities before a remedy is chosen. The
+       remedy itself is not made yet.
+     - ``noise`` bench prints every group and the split; the noise row stays on
+       signoff/pending.
+   * - H2
+     - The plan's DR figures did not follow from their own terms.
+     - misleads the DR margin
+     - Figures recomputed in the plan.
+     - Model DR row, not built yet (signoff/pending).
+   * - H3
+     - A +-0.5% window alone lets the ELD fraction move 1% between the 48% and 52%
+       sampling instants, a duty term of -38.7 dB.
+     - costs leakage margin over duty
+     - The fractions at -0.2, 0 and +0.2 ns must also agree within 0.25%.
+     - ``summer_loop`` bench ``eld_fraction_spread``; ``make duty``.
+   * - H4
+     - The model agreement needs a transistor reading four delay steps off, which CI did
+       not make.
+     - blocks the agreement row
+     - One replay at dly + 4 driven by CI's typical trim record, with the model.
+     - Not built yet (signoff/pending, model).
+   * - H5
+     - The plan still put gain code 16 at the nominal k_PD, 9% over the optimum.
+     - would cost margin at a corner or sample
+     - Both banks have code 16 on the typical optimum.
+     - ``trim`` bench prints the codes; they stay off both ends of the banks.

@@ -541,3 +541,70 @@ Planted integrator fault no longer caught
    margin. The planted fault now leaves out the repair's two 1 pF lead capacitors
    instead, which takes the margin at fast to 37.5 degrees (same bench and commit).
 
+
+Third cut
+---------
+
+Figures in this section come from `signoff sim` runs of the block's own bench made while
+the failure was being fixed, on the netlists of the commit named, unless a CI run is
+named. Those runs are not kept.
+
+ELD step ringing at the sampling instant
+   A one-level ELD step at y overshot by about 18% and was still ringing through the
+   next sample (103.2, 101.5 and 100.2% of final at 0.2 ns before, at and 0.2 ns after
+   it at tt, summer_loop bench with the real ELD DAC, before the fix). Most of the extra
+   phase came from a pole near 270 MHz formed by R_in parallel R_f (1.33 kOhm) with the
+   virtual-ground capacitance, and the nulling resistor sat near 1/gm2, where it
+   cancelled nothing. The nulling resistors became 2 kOhm, which puts the Miller zero on
+   that pole, the Miller capacitors 0.28 pF and the second-stage PMOS 120 um. The step
+   now reads 100.34/100.34/100.34% at tt, 100.31/100.32/100.33% at slow and
+   99.86/99.98/100.08% at fast (commit 858a434). A smaller input pair (24 um) let the step
+   creep through the window (0.19% spread at slow) and longer second-stage sinks drew
+   1.3 mA from the same mirror; both were dropped. A tail of +0.3 to +0.6% that decays
+   over about 7 ns remains at tt and slow. It leaves with the lattice and subtractor
+   replaced by 1.6 kOhm to vcm and its cause is not found.
+
+Sampling edge read as ringing
+   In the first version of the one-level step bench the rising clock edge that samples
+   the step kicked y by about 0.4% through the retimers, which read as ringing in the
+   fraction after the sampling instant. The bench holds that edge off and takes the
+   sampling instant one period after the previous edge.
+
+Cal shift that followed the process
+   The first cal current source was a 0.3 um / 0.5 um copy of the preamplifier tail
+   diode. Its narrow-width threshold moved its share of the tail so much that the
+   threshold shift read 2.95 mV at tt, 0.92 mV at slow and 5.88 mV at fast (one slice,
+   DC, y swept, commit c4f1a80). A 1 um / 6 um device carries nearly the same 0.34 to
+   0.36 uA at every corner while the preamplifier's gm follows its tail, and the shift
+   reads 2.99, 3.42 and 2.86 mV (same bench, the following commit).
+
+Bias block as large as the lattice
+   The first bias layout was 157,787 um^2, because one PMOS row was 466 um wide.
+   Splitting the MB array into two rows, moving the input pair and its loads to the
+   cascode rows and placing the resistors beside the capacitors brought it to
+   64,507 um^2. A Metal3 spacing error (M3.b, three places) came from two same-net pads
+   0.14 um apart; the router now bridges same-net pads closer than 0.5 um.
+
+Series merge lost the resistor heads
+   Merging series rppd segments by their summed length lost the head resistance of each
+   inner junction (35e-6/w Ohm), 0.34% in the gain legs and gate resistors and 1.6% in
+   the bias block's R_in replica, whose error raised the main DAC level to 67.77 mV from
+   66.72 mV. Each inner junction now adds 0.269 um to the merged length, and a chain
+   where that would exceed 0.8% (the replica alone) is left as drawn. Lumping a chain's
+   capacitance at its two ends moved the lattice phase by 0.15 degrees, so chains of four
+   or more segments are merged in two halves (0.03 degrees). The first merged netlist
+   cost 1.52 times the schematic in a residue-path transient; removing the floating rppd
+   body nets by an exact star-mesh step brought it to 1.35 times.
+
+Merged extraction read back as Magic's
+   Once the cells' extracted keys pointed at the merged netlists, `signoff extract` wrote
+   the project's netlist where Magic's should be, and the merge ran on its own output.
+   The Makefile now extracts with the merged path emptied (-D merged=).
+
+Noise groups from per-device totals
+   The noise bench summed ngspice's per-device totals, which do not add up for the
+   kit's OSDI devices, over a sweep that stopped at 5.012 MHz. Integrated from the
+   densities over 1 kHz to 6.25 MHz the second cut reads 52.70, 55.67 and 49.99 uV at tt,
+   slow and fast against 53.0, 58.4 and 48.7 before (noise bench, commit b3cabb9). The
+   summer group reads 22.2 uV at tt, not 27.0, and the residue path 23.2 uV, not 18.5;
+   the residue DAC is its largest part (19.2 uV).
