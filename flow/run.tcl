@@ -3,7 +3,11 @@
 # fast with a 5% derate. Runs in build/flow; prints the figures of the flow rows.
 
 set root [pwd]
-set work [file join $root build flow]
+if {[info exists ::env(SIGNOFF_DIR)]} {
+  set work [file join $::env(SIGNOFF_DIR) flow]
+} else {
+  set work [file join $root build flow]
+}
 set log_file [file join $work flow.log]
 file delete -force $work
 file mkdir $work
@@ -61,9 +65,8 @@ if {$found < 7} {
 set cpu 0.0
 foreach part {make.cpu timing.cpu} {
   set handle [open [file join $work $part]]
-  set fields [split [string trim [lindex [split [read $handle] \n] end-0]]]
+  set lines [split [string trim [read $handle]] \n]
   close $handle
-  set lines [split [string trim [exec cat [file join $work $part]]] \n]
   lassign [lindex $lines end] user system
   set cpu [expr {$cpu + $user + $system}]
 }

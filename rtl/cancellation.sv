@@ -1,6 +1,6 @@
 module cancellation #(
   parameter int MATCH_DELAY = 2,
-  parameter int CAL_LATENCY = 6
+  parameter int STAGE_LATENCY = 3
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -50,45 +50,53 @@ module cancellation #(
 
   for (genvar k = 0; k < TAPS; k++) begin : taps
     assign tap[k] = tap_sum[k][32:14];
-    assign product[k] = tap[k] * v2_history[k];
   end
 
-  // Y = D2 V1 - H2 V2, Q9.16 in level units
-  logic signed [25:0] y_next, y_full, y_previous;
-  assign y_next = (26'(v1_delay[MATCH_DELAY-1]) <<< 16)
-                - 26'(product[0]) - 26'(product[1]) - 26'(product[2]) - 26'(product[3]);
-
-  // output rounded to Q5.10 and clamped
-  logic signed [19:0] y_rounded;
-  assign y_rounded = 20'((y_next + 26'sd32) >>> 6);
+  // Y = D2 V1 - H2 V2, Q9.16 in level units; products are registered ahead
+  // of the sum, and rounding and the LMS difference each take a stage more
+  logic signed [4:0]  v1_term;
+  logic signed [25:0] y_full, y_previous;
+  logic signed [16:0] y_step;
 
   always_ff @(posedge clk)
     if (!rst_n) begin
+      v1_term <= 5'sd0;
+      for (int k = 0; k < TAPS; k++) product[k] <= 24'sd0;
       y_full     <= 26'sd0;
       y_previous <= 26'sd0;
-      y          <= 16'sd0;
+      y_step     <= 17'sd0;
     end else begin
-      y_full     <= y_next;
+      v1_term <= v1_delay[MATCH_DELAY-1];
+      for (int k = 0; k < TAPS; k++) product[k] <= tap[k] * v2_history[k];
+      y_full <= (26'(v1_term) <<< 16)
+              - 26'(product[0]) - 26'(product[1]) - 26'(product[2]) - 26'(product[3]);
       y_previous <= y_full;
-      if (y_rounded > 20'sd32767)
-        y <= 16'sd32767;
-      else if (y_rounded < -20'sd32768)
-        y <= -16'sd32768;
-      else
-        y <= y_rounded[15:0];
+      y_step <= 17'((27'(y_full) - 27'(y_previous)) >>> 10);
     end
+
+  // output rounded to Q5.10 and clamped
+  logic signed [19:0] y_rounded;
+  assign y_rounded = 20'((y_full + 26'sd32) >>> 6);
+
+  always_ff @(posedge clk)
+    if (!rst_n)
+      y <= 16'sd0;
+    else if (y_rounded > 20'sd32767)
+      y <= 16'sd32767;
+    else if (y_rounded < -20'sd32768)
+      y <= -16'sd32768;
+    else
+      y <= y_rounded[15:0];
 
   // sign-data LMS on the correlation of the first difference of Y with the
   // cal sequence; the difference takes most of an in-band tone out of the
-  // update noise and keeps the update matrix triangular
-  logic signed [26:0] y_step;
-  logic signed [16:0] y_step_q6;
-  assign y_step    = 27'(y_full) - 27'(y_previous);
-  assign y_step_q6 = 17'(y_step >>> 10);
-
-  // cal as it entered each tap's product: CAL_LATENCY clocks from the cal pin
-  // to this Y for tap 0, one more for each later tap
-  localparam int CAL_DEPTH = CAL_LATENCY + TAPS - 1;
+  // update noise and keeps the update matrix triangular.
+  // The cal bit that entered tap k's product: STAGE_LATENCY clocks from the
+  // cal pin to the encoder register for the decision it shifted, MATCH_DELAY
+  // and k more to that tap's V2, and PIPELINE from there to the difference
+  localparam int PIPELINE = 3;
+  localparam int CAL_TAP0 = STAGE_LATENCY + MATCH_DELAY + PIPELINE - 1;
+  localparam int CAL_DEPTH = CAL_TAP0 + TAPS;
   logic [CAL_DEPTH-1:0] cal_history;
 
   always_ff @(posedge clk)
@@ -99,7 +107,7 @@ module cancellation #(
 
   // step 2^-12, 2^-16, 2^-20 or 2^-24, exact in Q2.30
   logic signed [32:0] increment;
-  assign increment = 33'(y_step_q6) <<< (5'd12 - {1'b0, lms_step, 2'b00});
+  assign increment = 33'(y_step) <<< (5'd12 - {1'b0, lms_step, 2'b00});
 
   // cal = 1 raises every threshold, which lowers E1, so a tap that is too
   // large correlates positively with cal and is stepped down
@@ -112,7 +120,7 @@ module cancellation #(
         tap_sum[k] <= 33'(signed'(start[19*k +: 19])) <<< 14;
     end else if (lms_enable) begin
       for (int k = 0; k < TAPS; k++)
-        if (cal_history[CAL_LATENCY - 1 + k])
+        if (cal_history[CAL_TAP0 + k])
           tap_sum[k] <= tap_sum[k] - increment;
         else
           tap_sum[k] <= tap_sum[k] + increment;
