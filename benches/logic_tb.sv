@@ -1,11 +1,12 @@
-// Self-checking bench of residue_logic around an ideal discrete-time 1-2 MASH.
-//
 // Encoder rule: the code is the ones count of q, so a thermometer code gives
 // its own level and each bubble moves the code by one step at most.
 // Cal sequence: PRBS23, x^23 + x^18 + 1, seed 23'h2A5C3B, cal = state[22].
-// LMS: from the delay-16 starting taps with the second path 3% high, the
-// taps averaged over the last LMS_WINDOW clocks of LMS_CLOCKS must lie within
-// LMS_BOUND of the taps that cancel that path, relative to tap 0.
+// LMS: the second path is 3% high and has the delay-16 pole, the taps start
+// from the delay-0 table, and the taps averaged over the last LMS_WINDOW
+// clocks must lie within LMS_BOUND of the taps that cancel that path,
+// relative to tap 0. That run shifts the thresholds by a quarter step, four
+// times the stage's cal weight, so that it fits a short bench; the clocks for
+// a given bound grow with the square of that ratio.
 
 module logic_tb;
 

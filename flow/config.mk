@@ -4,6 +4,7 @@ export PLATFORM    = ihp-sg13g2
 export LOGIC_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 export SYNTH_HDL_FRONTEND   = slang
+export ABC_AREA             = 1
 export VERILOG_FILES        = $(LOGIC_ROOT)/rtl/thermometer_encoder.sv \
                               $(LOGIC_ROOT)/rtl/cal_sequence.sv \
                               $(LOGIC_ROOT)/rtl/cancellation.sv \
@@ -17,8 +18,8 @@ export LIB_FILES      = $(SLOW_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.65
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.50
 
 # the kit's fanout limit of 8 holds for the clock tree too
 export CTS_CLUSTER_SIZE = 8

@@ -120,10 +120,8 @@ module cancellation #(
         tap_sum[k] <= 33'(signed'(start[19*k +: 19])) <<< 14;
     end else if (lms_enable) begin
       for (int k = 0; k < TAPS; k++)
-        if (cal_history[CAL_TAP0 + k])
-          tap_sum[k] <= tap_sum[k] - increment;
-        else
-          tap_sum[k] <= tap_sum[k] + increment;
+        tap_sum[k] <= tap_sum[k] + (increment ^ {33{cal_history[CAL_TAP0 + k]}})
+                      + 33'(cal_history[CAL_TAP0 + k]);
     end
 
 endmodule
