@@ -8,12 +8,10 @@ define_corners slow fast
 read_liberty -corner slow $platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 read_liberty -corner fast $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
+# the project's own SDC, which carries the 5% derate
 read_sdc $::env(LOGIC_SDC)
 set_propagated_clock [all_clocks]
 
-# derate applied here again, because write_sdc between stages may drop it
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
 
 read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
@@ -21,17 +19,17 @@ read_spef -corner fast $results/6_final.spef
 set setup {}
 set hold {}
 foreach corner {slow fast} {
-  lappend setup [sta::worst_slack_corner [sta::find_corner $corner] max]
-  lappend hold [sta::worst_slack_corner [sta::find_corner $corner] min]
+  lappend setup [sta::worst_slack -max -corner $corner]
+  lappend hold [sta::worst_slack -min -corner $corner]
 }
 foreach corner {slow fast} value $setup {
-  puts [format "setup_slack_%s_ns = %.4f" $corner [expr {$value * 1e9}]]
+  puts [format "setup_slack_%s_ns = %.4f" $corner $value]
 }
 foreach corner {slow fast} value $hold {
-  puts [format "hold_slack_%s_ns = %.4f" $corner [expr {$value * 1e9}]]
+  puts [format "hold_slack_%s_ns = %.4f" $corner $value]
 }
-puts [format "setup_slack_ns = %.4f" [expr {[tcl::mathfunc::min {*}$setup] * 1e9}]]
-puts [format "hold_slack_ns = %.4f" [expr {[tcl::mathfunc::min {*}$hold] * 1e9}]]
+puts [format "setup_slack_ns = %.4f" [tcl::mathfunc::min {*}$setup]]
+puts [format "hold_slack_ns = %.4f" [tcl::mathfunc::min {*}$hold]]
 
 set block [ord::get_db_block]
 set core [$block getCoreArea]
