@@ -12,7 +12,6 @@ read_liberty -corner fast $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 read_sdc $::env(LOGIC_SDC)
 set_propagated_clock [all_clocks]
 
-
 read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
 
