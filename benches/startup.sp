@@ -48,15 +48,17 @@ xstage vdda vddd 0 inp inn vcm vref clk dly0 dly1 dly2 dly3 dly4
 + gain0 gain1 gain2 gain3 gain4
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 resp resn stage
 
-* With reltol 1e-3 the time step was lost at slow on the clock edge just after the top of
-* the ramp, where all fifteen comparators resolve a near-zero input while the ladder is
-* still starting. 1e-4 carries tt, slow and fast through the plain ramp.
-.option method=gear reltol=1e-4 rshunt=1e9
+* With reltol 1e-3 alone the time step was lost at slow on the clock edge just after the
+* top of the ramp, where all fifteen comparators resolve a near-zero input while the
+* ladder is still starting. The 100 pA current tolerance of the whole-stage decks carries
+* it through at reltol 1e-3, for about 60% of the CPU time of reltol 1e-4 and the same
+* settling figure.
+.option method=gear reltol=1e-3 rshunt=1e9 abstol=1e-10
 .control
 set num_threads=1
 save vcm resp resn xstage.xp xstage.xn xstage.yp xstage.yn xstage.xbias.sense
 * 0.8 us after the ramp, against a final bias value
-tran 1n 900n 0 0.2n uic
+tran 1n 900n 0 0.5n uic
 
 * Each common mode is judged as its mean over one clock period, because the comparators
 * kick y by more than 0.1 V at every clock edge during start-up and the kick decays
