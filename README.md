@@ -25,11 +25,21 @@ as a hard macro with that procedure, a real-number model and a datasheet.
 
 Leaf cells are xschem schematics in `xschem/`, netlisted to `build/spice/` by `make`.
 The levels above (integrator, summer, quantizer, DACs, stage) are hand-written SPICE in
-`spice/`. The lattice and the subtractor are also drawn in Magic by `layout/residue_path.tcl`
-(`make layout`, picture in `doc/layout.png`). Benches are plain ngspice decks or Tcl command
-benches in `benches/`, and the sine fit, the tester procedure, the replay of the residue
-path and the trim-code table are Tcl in `tcl/`. The model, the logic and the datasheet
-are not built yet (see signoff/pending).
+`spice/`. The lattice, the subtractor and the bias block are also drawn in Magic by
+`layout/residue_path.tcl` (`make layout`, picture in `doc/layout.png`), and the stage
+simulates them from their extraction with fingers, capacitor units and series resistor
+segments merged (`layout/merge_fingers.py`). Benches are plain ngspice decks or Tcl
+command benches in `benches/`, and the sine fit, the tester procedure, the replay of the
+residue path, the trim-code table and the noise integration are Tcl in `tcl/`. The logic
+(thermometer encoder, cal sequence generator and the digital cancellation with its LMS)
+is SystemVerilog in `rtl/`, with its Icarus bench in `benches/` and its OpenROAD flow
+script in `flow/`. The model and the datasheet are not built yet (see signoff/pending).
+
+The cal pin shifts all 15 comparator thresholds together by about a fifteenth of an LSB
+(2.9 to 3.4 mV at y): each preamplifier steers a 0.35 uA current between its two loads.
+It is a CMOS input on vddd that must change after a rising clock edge and settle before
+the next, as the logic's sequence generator drives it. The trim procedure runs with cal
+held low.
 
 Results
 -------
@@ -150,13 +160,15 @@ make setup check
 ```
 
 `make setup` installs the Debian packages the build calls (make, Tcl, ngspice, xschem,
-Magic, netgen and KLayout) where they are missing. The IHP SG13G2 kit is expected under
-`$PDK_ROOT`.
+Magic, netgen, KLayout, Icarus Verilog and Yosys) where they are missing. The IHP SG13G2
+kit is expected under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`, as
+this machine kind has them.
 
 Longer runs are make targets whose results are recorded in this README and in
 doc/failures.rst: `make trim` (the tester procedure on transistors by replay at each
 process corner and mismatch sample, which writes `benches/trim_codes.tsv`), `make duty`
-(the leakage at typical with the clock at 48% and 52% duty, which needs that table) and
+(the leakage at typical with the clock at 48%, 50% and 52% duty, each the mean phasor of
+four records, which needs that table) and
 `make crossed` (each block's bench at the crossed corners of
 `signoff/crossed/crossed.toml`). The clk pin is specified at 50 +- 2% duty.
 
