@@ -292,13 +292,15 @@ densities.
        moves the leakage 1.7 times as fast as t_ELD alone. A 7.5-level step is
        slew-limited and hid it.
      - costs leakage margin over duty
-     - The summer's Miller zero now sits on the pole of its feedback network and
+     - The summer's Miller zero is to sit on the pole of its feedback network and
        virtual-ground capacitance (2 kOhm nulling resistors, 0.28 pF Miller capacitors,
-       wider second stage). The step settles within +-0.5% of final at the sampling
-       instant, with at most 0.25% between 0.2 ns before and after it.
-     - ``summer_loop`` bench steps the real ELD DAC through a retimer and prints
-       ``eld_fraction_before``, ``_at``, ``_after`` and ``eld_fraction_spread``.
-       ``make duty``.
+       wider second stage). On its own bench that rework holds the step within +-0.5% of
+       final at the sampling instant, with at most 0.22% between 0.2 ns before and after
+       it, at tt, slow and fast. It is not in this tree yet: with it the trim optimum
+       moved about eight delay codes, to the end of the delay bank at slow, so it lands
+       with re-centred banks and a new code table (doc/failures.rst, signoff/pending).
+     - A summer_loop bench that steps the real ELD DAC through a retimer and prints the
+       fractions comes with that rework. ``make duty``.
    * - G2
      - The duty bench compared one record at 48% and one at 52% with a 50% reading of
        another run, all three with fit floors as large as the duty term.
@@ -332,10 +334,12 @@ densities.
      - Parallel fingers, capacitor units and series rppd segments merged
        (``layout/merge_fingers.py``), floating rppd body nets removed by an exact
        star-mesh step. The merged netlist matches the schematic in LVS and keeps 77 to 95%
-       of Magic's capacitance; a residue-path transient costs about 1.35 times the
-       schematic's. The stage configuration takes it for lattice, subtractor and bias.
-     - ``netlists/`` of every stage run shows ``lattice.spice``, ``subtractor.spice`` and
-       ``bias.spice``; the trim table's checksums cover them.
+       of Magic's capacitance, and a residue-path transient costs about 1.35 times the
+       schematic's. The stage configuration takes it once a code table is made on it,
+       which did not fit this cut (signoff/pending).
+     - ``signoff run signoff/residue_path.toml`` signs off on the merged netlists.
+       Stage rows still run on the schematic residue path (signoff/pending,
+       extracted_stage).
    * - G6
      - The trim bench printed -50.4 dBFS at typical under a fit floor of -44.1 dBFS and
        the README quoted it as the leakage.

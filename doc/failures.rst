@@ -547,7 +547,11 @@ Third cut
 
 Figures in this section come from `signoff sim` runs of the block's own bench made while
 the failure was being fixed, on the netlists of the commit named, unless a CI run is
-named. Those runs are not kept.
+named. Those runs are not kept. The summer rework and the cal pin below were designed and
+run on their benches but are not in this tree yet, for the reason given under "Trim
+optimum moved again"; their commits (858a434 for the summer, c4f1a80 and its successor
+for the cal pin) were not merged, and the sizes are given here so the work can be
+repeated.
 
 ELD step ringing at the sampling instant
    A one-level ELD step at y overshot by about 18% and was still ringing through the
@@ -556,8 +560,8 @@ ELD step ringing at the sampling instant
    phase came from a pole near 270 MHz formed by R_in parallel R_f (1.33 kOhm) with the
    virtual-ground capacitance, and the nulling resistor sat near 1/gm2, where it
    cancelled nothing. The nulling resistors became 2 kOhm, which puts the Miller zero on
-   that pole, the Miller capacitors 0.28 pF and the second-stage PMOS 120 um. The step
-   now reads 100.34/100.34/100.34% at tt, 100.31/100.32/100.33% at slow and
+   that pole (2 um / 15.3 um rppd), the Miller capacitors 0.28 pF (13.5 um square
+   cap_cmim) and the second-stage PMOS M13/M14 120 um at 0.13 um. The step then read 100.34/100.34/100.34% at tt, 100.31/100.32/100.33% at slow and
    99.86/99.98/100.08% at fast (commit 858a434). A smaller input pair (24 um) let the step
    creep through the window (0.19% spread at slow) and longer second-stage sinks drew
    1.3 mA from the same mirror; both were dropped. A tail of +0.3 to +0.6% that decays
@@ -576,7 +580,11 @@ Cal shift that followed the process
    threshold shift read 2.95 mV at tt, 0.92 mV at slow and 5.88 mV at fast (one slice,
    DC, y swept, commit c4f1a80). A 1 um / 6 um device carries nearly the same 0.34 to
    0.36 uA at every corner while the preamplifier's gm follows its tail, and the shift
-   reads 2.99, 3.42 and 2.86 mV (same bench, the following commit).
+   reads 2.99, 3.42 and 2.86 mV (same bench, the following commit). The pin was made by
+   steering that current between the two preamplifier loads of every slice (two 0.3 um
+   switches driven by cal and a local inverter), so y and the ladder taps never see it.
+   The function bench at tt with cal running pseudo-randomly, the reworked summer and the
+   merged residue path read +0.199 dB, k_q 1.487 +- 0.012 and 10.28 mW.
 
 Bias block as large as the lattice
    The first bias layout was 157,787 um^2, because one PMOS row was 466 um wide.
@@ -608,3 +616,21 @@ Noise groups from per-device totals
    slow and fast against 53.0, 58.4 and 48.7 before (noise bench, commit b3cabb9). The
    summer group reads 22.2 uV at tt, not 27.0, and the residue path 23.2 uV, not 18.5;
    the residue DAC is its largest part (19.2 uV).
+
+Trim optimum moved again
+   `make trim` was started on the reworked summer, the cal pin (held low) and the merged
+   extraction of the lattice, subtractor and bias. The whole stage at codes 16/16 at the
+   trim point read -24.9 dBFS at tt, -19.1 at slow and -28.7 at fast, against about -50
+   on the committed circuit, and the replays of the search at gain code 16 found the delay
+   optimum near code 8 at tt (-29.6 dBFS at 8/16) and on the three samples (-30.8, -28.1
+   and -30.2 dBFS at 8 or 9), near 20 at fast (-31.4 at 20/16) and at the bottom end of
+   the bank at slow (-31.1 at 0/16). Every replay matched its whole-stage record at 16/16
+   to 62 to 64 dB under the tone. The extracted lattice lags the schematic by 2.2 degrees
+   at 6.2 MHz (lattice_ac bench), about three delay codes. The rest is likely the summer
+   rework: the second cut's optimum was traced to the continuous y leading its own samples
+   by 9 degrees while the old step rang through the sample, and the reworked step no
+   longer does. The search was stopped before it finished, because a code
+   at the end of the bank is not allowed and a new table would not have fitted the
+   session. Next step: re-centre the delay bank (and the gain bank about its new optimum)
+   on the reworked summer and the merged extraction, as was done for the second cut, and
+   then run `make trim` once.

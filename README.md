@@ -26,20 +26,17 @@ as a hard macro with that procedure, a real-number model and a datasheet.
 Leaf cells are xschem schematics in `xschem/`, netlisted to `build/spice/` by `make`.
 The levels above (integrator, summer, quantizer, DACs, stage) are hand-written SPICE in
 `spice/`. The lattice, the subtractor and the bias block are also drawn in Magic by
-`layout/residue_path.tcl` (`make layout`, picture in `doc/layout.png`), and the stage
-simulates them from their extraction with fingers, capacitor units and series resistor
-segments merged (`layout/merge_fingers.py`). Benches are plain ngspice decks or Tcl
-command benches in `benches/`, and the sine fit, the tester procedure, the replay of the
-residue path, the trim-code table and the noise integration are Tcl in `tcl/`. The logic
-(thermometer encoder, cal sequence generator and the digital cancellation with its LMS)
-is SystemVerilog in `rtl/`, with its Icarus bench in `benches/` and its OpenROAD flow
-script in `flow/`. The model and the datasheet are not built yet (see signoff/pending).
-
-The cal pin shifts all 15 comparator thresholds together by about a fifteenth of an LSB
-(2.9 to 3.4 mV at y): each preamplifier steers a 0.35 uA current between its two loads.
-It is a CMOS input on vddd that must change after a rising clock edge and settle before
-the next, as the logic's sequence generator drives it. The trim procedure runs with cal
-held low.
+`layout/residue_path.tcl` (`make layout`, picture in `doc/layout.png`) and signed off in
+`signoff/residue_path.toml` on their extraction with fingers, capacitor units and series
+resistor segments merged (`layout/merge_fingers.py`). The stage configuration still
+simulates their schematics, because its trim-code table has not been made on the
+extraction (see signoff/pending). Benches are plain ngspice decks or Tcl command benches
+in `benches/`, and the sine fit, the tester procedure, the replay of the residue path,
+the trim-code table and the noise integration are Tcl in `tcl/`. The logic (thermometer
+encoder, cal sequence generator and the digital cancellation with its LMS) is
+SystemVerilog in `rtl/`, with its Icarus bench in `benches/` and its OpenROAD flow script
+in `flow/`. The cal pin, the model and the datasheet are not built yet (see
+signoff/pending).
 
 Results
 -------
