@@ -350,8 +350,11 @@ densities.
      - CI took 14,061 CPU seconds, about 117 minutes on two cores before the logic and
        the flow.
      - blocks landing on a two-core machine
-     - The replay at the held codes moved to ``make trim``. ``.ci/run`` prints the CPU
-       seconds of every bench, sampled from ``/proc`` while the check runs, and the total.
+     - The replay at the held codes moved to ``make trim`` and the start-up bench runs at
+       reltol 1e-3. ``.ci/run`` prints the CPU seconds of every bench, sampled from
+       ``/proc`` while the check runs, and the total. The budget is not met yet: 17,919 s
+       and 3,157 s of wall time in the clean-clone run of commit 57b3f51 (signoff/pending,
+       ci_cost).
      - ``.ci/run``; README.
 
 Review of the plan revised after the second cut

@@ -41,78 +41,124 @@ signoff/pending).
 Results
 -------
 
-Every figure below is from a transistor-level simulation of the schematic netlists in
-ngspice. The rows come from the clean-clone run of `.ci/run` on commit aae781c (`signoff
-run signoff/stage.toml`), except the drawn-cell rows, which come from `signoff run
-signoff/residue_path.toml` in the same run. Corners are tt (1.2 V, 27 C), slow (ss,
+Every stage figure below is from a transistor-level simulation of the schematic netlists
+in ngspice; the residue-path rows are from the extracted layout. The rows come from the
+clean-clone run of `.ci/run` on commit 57b3f51 (`signoff run` on both configurations),
+which printed the same row figures as the last CI run of the previous circuit, because
+no netlist the stage simulates has changed since. Corners are tt (1.2 V, 27 C), slow (ss,
 1.14 V, -40 C, worst-case R and C) and fast (ff, 1.26 V, 85 C, best-case R and C); the
-noise row is judged at 85 C at every corner. No row of the stage is judged on the
-extracted layout yet: the stage ran on the extracted lattice and subtractor (commit
-140112d), but a replay of the trim search on them costs about three times as long, so
-this session's code table was made on the schematics (signoff/pending, extracted_stage).
+noise row is judged at 85 C at every corner. `signoff run signoff/residue_path.toml` ends
+SIGNOFF PASS, and `signoff run signoff/stage.toml` ends SIGNOFF OPEN with every failing
+item on signoff/pending.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | function_typical, function: decoded tone error at 127/4096 fs | +-0.5 dB | +0.238 | +0.267 | +0.082 | met |
 | power, both supplies | 17 mW | 10.27 | | | met |
-| leakage, whole stage at the corner, codes held (dly/gain) | -28 dBFS | -50.4 (16/16) | -37.3 (8/16) | -36.5 (27/20) | met |
-| leakage_mismatch at tt, samples 1, 2, 3 (codes 16/18, 17/13, 16/17) | -28 dBFS | -53.3, -66.1, -50.8 | | | met |
-| leakage_stretch at tt | -36 dBFS | -50.4 | | | met |
+| leakage, whole stage at the corner, codes held (dly/gain) | -28 dBFS | under its -44.1 floor (16/16) | -37.3 (8/16) | -36.5 (27/20) | met |
+| leakage_mismatch at tt, samples 1, 2, 3 (codes 16/18, 17/13, 16/17) | -28 dBFS | under the floors -48.3, -47.5, -47.5 | | | met |
+| leakage_stretch at tt | -36 dBFS | under its -44.1 floor | | | met |
 | inter_stage_gain at 1 MHz | 8.73 to 9.27 V/V | 9.020 | 9.006 | 8.944 | met |
 | inter_stage_gain_mismatch, 3 samples | 8.73 to 9.27 V/V | 9.024 to 9.071 | | | met |
 | integrator_phase_margin, integrator_cm_phase_margin | 50, 45 deg | 61.0, 64.8 | 63.9, 76.5 | 58.8, 62.3 | met |
 | summer_phase_margin, summer_cm_phase_margin | 45, 45 deg | 49.6, 63.6 | 49.7, 89.4 | 49.5, 56.4 | met |
 | subtractor_phase_margin, subtractor_cm_phase_margin | 45, 45 deg | 79.2, 57.3 | 80.2, 60.5 | 79.7, 55.8 | met |
 | bias_phase_margin | 45 deg | 88.7 | 98.4 | 80.3 | met |
-| noise, .noise estimate at 85 C | 55 uVrms | 53.0 | 58.4 | 48.7 | pending |
+| noise, .noise estimate at 85 C, integrated from the device densities | 55 uVrms | 52.70 | 55.67 | 49.99 | pending |
 | startup, settling after a 100 ns supply ramp | 1000 ns | 175 | 295 | 220 | met |
-| residue_path lattice_gain at 6.2 MHz, codes 16/16 (extracted) | -3.59 to -1.93 dB | -2.871 | -2.762 | -2.946 | pending (bias not drawn) |
-| residue_path lattice_phase at 6.2 MHz, codes 16/16 (extracted) | -49.4 to -26.6 deg | -40.2 | -46.9 | -33.8 | pending (bias not drawn) |
-| model_agreement, procedure_*, dynamic_range, logic_*, flow_* | | | | | not built |
+| logic_bench, logic_reset (Icarus, no corner) | 0, 0 | 0, 0 | | | met |
+| flow_violations, flow_setup_slack, flow_hold_slack (slow and fast, 5% derate) | 0, 0 ns, 0 ns | 0, +2.456 ns (slow; fast +5.646), +0.094 ns (fast; slow +0.365) | | | met |
+| residue_path lattice_gain at 6.2 MHz, codes 16/16 (extracted) | -3.59 to -1.93 dB | -2.871 | -2.763 | -2.946 | met |
+| residue_path lattice_phase at 6.2 MHz, codes 16/16 (extracted) | -49.4 to -26.6 deg | -40.2 | -46.9 | -33.8 | met |
+| model_agreement, procedure_*, dynamic_range | | | | | not built |
+
+A leakage reading more than 3 dB under its own fit floor (the same fit six bins either
+side of the tone) is not resolved and is quoted as under that floor. The trim bench read
+-50.4 dBFS at tt against a floor of -44.1 dBFS, and -53.3, -66.1 and -50.8 dBFS on the
+samples against floors of -48.3, -47.5 and -47.5 dBFS. At slow (-37.3 against -40.9) and
+fast (-36.5 against -43.8) the reading stands above its floor.
+
+The codes come from the committed table (`benches/trim_codes.tsv`, made by `make trim`
+on commit 939fe46's netlists, which the stage still simulates), where the tester
+procedure found them at each process's trim point (27 C, 1.2 V) by replay in 7 to 13
+measurements. Every code is off the ends of its bank. The replay's check against the
+whole stage at the held codes has left the CI run and is now made by `make trim`, which
+also records the whole stage at the found codes; that new step has not run yet.
 
 The lattice rows' bounds are the reach of the trim banks around the schematic's typical
-figure (-2.76 dB, -38.0 deg). The banks were re-centred this session on the band-edge
-leakage optimum at typical, which had moved 13 delay codes up and 9% down in gain from
-the first cut's centre, because the continuous y that the lattice carries leads its own
-samples by 9 degrees at the band edge (doc/failures.rst, Trim optimum at the end of the
-banks). The codes come from the committed table (`benches/trim_codes.tsv`, made by `make
-trim` on commit 939fe46's netlists), where the tester procedure found them at each
-process's trim point (27 C, 1.2 V) by replay in 7 to 13 measurements: tt -50.6, slow
--49.2, fast -59.5 dBFS, and the samples -53.3, -58.0 and -50.1 dBFS. Every code is off
-the ends of its bank, and every replay matched its whole-stage record at codes 16/16 to
-60 dB or more under the tone; in CI the replay matched the whole stage at the held codes
-to 62 to 70 dB under the tone, and no whole-stage run needed a rerun.
+figure (-2.76 dB, -38.0 deg). The drawn lattice (158,640 um^2), subtractor (51,191 um^2)
+and bias block (64,507 um^2) pass the kit's KLayout DRC with no error and match their
+schematics in netgen, and the planted layout fault (two R_L fingers swapped between the
+p and n arrays) is caught by LVS. They sign off on Magic's extraction with parallel
+fingers, capacitor units and series rppd segments merged, which keeps 77 to 95% of
+Magic's wire capacitance, reads the lattice rows within 0.0005 dB and 0.03 deg of the
+unmerged extraction, and costs about 1.35 times the schematic in a residue-path
+transient.
 
-With the typical codes held, `make duty` (commit cfe1c5b) read the leakage at typical as
--39.2 dBFS at 48% clock duty and -36.3 dBFS at 52%, against -50.4 dBFS at 50%. The clk
-pin is specified at 50 +- 2%, so the leakage row holds over that range, but the duty term
-alone is above the -42 dB that the leakage budget gives it (signoff/pending, clock_duty).
+The logic (5,846 cells after synthesis, core 228,614 um^2 at 30% utilization) routes
+with no violation at 100 MHz; its bench checks the encoder on all 16 thermometer codes and
+every code with one or two bubbles, the sequence generator against its polynomial
+(x^23 + x^18 + 1), the cancellation output against a real-arithmetic reference, and the
+LMS, which reached the known 3% path error within 1.8% of the first tap in 278,528 clocks
+against a 5% bound.
 
-Other figures (the function and trim figures from the same CI run):
+Other figures, from the same CI run unless a commit is named:
 
-| figure | tt | slow | fast | run |
-|---|---|---|---|---|
-| stage-level k_q (decoded v against y, 64 clocks, standard error 0.012 to 0.013) | 1.500 | 1.519 | 1.477 | aae781c |
-| quantizer bench k_q, worst threshold error (LSB), k_q drift from the trim point (%) | 1.495, 0.012, 0 | 1.514, 0.035, +0.64 | 1.485, 0.022, -0.37 | 207a16f, 7fbaf29, 207a16f |
-| residue peak over the fit, whole stage at the held codes (V) | 0.449 | 0.383 | 0.447 | aae781c |
-| ELD latch hold margin (ps) | 206 | 295 | 165 | aae781c |
-| whole-stage CPU seconds per simulated us, with the other CI runs sharing 8 cores | 408 | 409 | 393 | aae781c |
-| I_u x R_in against vref/9 (%), dac bench | +0.02 | -0.50 | +0.75 | d7f4519 |
-| noise groups R_in / integrator OTA / main DAC / summer and ELD DAC / residue path (uV) | 22.2 / 18.0 / 29.2 / 27.0 / 18.6 | 23.3 / 21.2 / 30.7 / 32.6 / 18.9 | 21.1 / 16.3 / 27.5 / 22.6 / 17.9 | 4e61e3c |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| stage-level k_q (decoded v against y, 64 clocks, standard error 0.012 to 0.013) | 1.500 | 1.519 | 1.477 |
+| residue peak over the fit, whole stage at the held codes (V) | 0.449 | 0.383 | 0.447 |
+| ELD latch hold margin (ps) | 206 | 295 | 165 |
+| whole-stage CPU seconds per simulated us, function bench with the other CI runs sharing 8 cores | 630 | 652 | 625 |
+| noise groups R_in / integrator OTA / main DAC / summer and ELD DAC / residue path / bias (uV) | 22.3 / 18.0 / 29.4 / 22.2 / 23.2 / 7.4 | 23.4 / 21.3 / 30.9 / 23.4 / 23.3 / 7.1 | 21.2 / 16.3 / 27.8 / 21.0 / 22.6 / 7.4 |
+| summer group: summer MOS / summer rppd / ELD DAC MOS / ELD DAC rppd (uV) | 13.7 / 12.3 / 10.9 / 6.1 | 14.5 / 12.9 / 11.5 / 6.4 | 13.0 / 11.7 / 10.2 / 5.7 |
+| residue path: lattice rppd / subtractor MOS / subtractor rppd / residue DAC MOS / residue DAC rppd (uV) | 6.4 / 6.5 / 9.3 / 17.2 / 8.4 | 6.4 / 6.4 / 9.4 / 17.3 / 8.5 | 6.3 / 6.5 / 9.1 / 16.8 / 8.1 |
+| DAC gate line at full scale against one unit's own noise (uV) | 35.1 / 6.3 | 35.7 / 6.6 | 34.1 / 5.9 |
+| quantizer bench k_q, worst threshold error (LSB), k_q drift from the trim point (%), commits 207a16f, 7fbaf29, 207a16f | 1.495, 0.012, 0 | 1.514, 0.035, +0.64 | 1.485, 0.022, -0.37 |
 
-The quantizer bench and the dac bench are not run by CI; their run column names the
-commit of the netlists they used. The quantizer bench's fast figures come from a run with
-abstol 1e-10 in both of its passes and bent supply ramps, because the committed deck
-loses its time step on vcm at fast (doc/failures.rst, Quantizer bench time step on vcm);
-its tt figures are from the corner pass alone, as tt is its own trim point.
+The noise groups are now integrated from each device's density over 1 kHz to 6.25 MHz
+(`tcl/noiseband.tcl`), where the second cut summed ngspice's per-device totals over a
+sweep that stopped at 5.012 MHz; the row moved from 53.0, 58.4 and 48.7 uV to 52.70,
+55.67 and 49.99 uV with no circuit change. The quantizer bench is not run by CI.
 
-The drawn lattice (158,640 um^2 with the re-centred banks) and subtractor (51,191 um^2)
-pass the kit's KLayout DRC with no error and match their schematics in netgen, and the
-planted layout fault (two R_L fingers swapped between the p and n arrays) is caught by
-LVS. `make extracted` writes their Magic extraction with parallel fingers and capacitor units
-merged into m-multiplied instances (`layout/merge_fingers.py`, the same circuit as the
-unmerged extraction to nine digits in the lattice AC bench), which the stage can simulate
-in place of the schematics; `make check` does not use it yet.
+### CI cost
+
+`.ci/run` on a clean clone of commit 57b3f51 beside a copy of shared/, with an empty HOME,
+ended with `ci cpu total: 17919.188 s user and 88.356 s system over every process of
+make check` and a wall time of 3,157 s on 8 cores, against the 12,000 CPU seconds and 30
+minutes that CI must keep (signoff/pending, ci_cost). `.ci/cpu.tcl` samples `/proc` once
+a second while the check runs and charges each process to the signoff run folder it works
+in, so a process shorter than a sample can be missed; it charged 17,898 s of the total:
+
+| bench (all corners and samples) | CPU seconds |
+|---|---|
+| trim (six whole-stage records of 2.91 us and the inter-stage gain runs) | 10,411 |
+| flow (OpenROAD on two threads) | 1,819 |
+| function (three whole-stage runs of 0.99 us) | 1,754 |
+| summer_loop | 1,720 |
+| startup | 1,485 |
+| integrator and logic faults | 175 |
+| integrator_loop, subtractor_loop, bias_loop, noise, logic | 254 |
+| residue_path configuration (extraction, DRC, LVS, lattice_ac, layout fault) | 102 |
+| netlists, layout and tests | 178 |
+
+The whole stage ran at 625 to 652 CPU seconds per simulated us in this run, against 393
+to 409 in the run of commit aae781c with the same netlists, so the machine's load moves
+this figure by half. The replay at the held codes (1,190 s in that run) has left CI, and
+the start-up bench now runs at reltol 1e-3 with the whole-stage current tolerance (175,
+295 and 220 ns as before, for about 60% of its CPU time at slow). The summer loop costs 20
+times the other loop benches and is the next thing to cut, with the whole-stage cost per
+simulated us.
+
+### Work not in this tree yet
+
+A summer rework that holds the one-level ELD step flat through the sampling instant, the
+cal pin and the stage on the merged extraction were built and run on their benches, but
+with them the trim optimum moved about eight delay codes, to the end of the delay bank at
+slow, so they wait for re-centred banks and a new code table (doc/failures.rst, Trim
+optimum moved again; signoff/pending, eld_settling, cal_pin and extracted_stage). `make
+duty` now reads 48, 50 and 52% duty as mean phasors of four records each, and was not run
+on this table.
 
 ### Crossed corners
 
@@ -120,9 +166,13 @@ in place of the schematics; `make check` does not use it yet.
 passives, supply and temperature in `signoff/crossed/crossed.toml` (outside CI). Since
 then the dac bench meets its rules at all four crossings (commit d7f4519), the summer's
 output common mode sits within 13 mV of vcm at the three that missed (commit 58ff6b4),
-and the integrator's within 16 mV at all four (integrator_loop bench, commit b18b582,
-rows marked). The integrator GBW at ss, 85 C, 1.14 V and the quantizer bench on the
-preamplified slices at the crossings are listed in signoff/pending.
+and the integrator's within 16 mV at all four (integrator_loop bench, commit b18b582).
+The whole stage at ss, wcs, 1.14 V and 85 C (function bench of the crossed configuration,
+commit 57b3f51, with the lattice, subtractor and bias extracted) reads a tone error of
++0.578 dB and k_q 1.455 +- 0.020, outside the +-0.5 dB of the function row and at the
+edge of k_q's 1.5 +- 3%, so the integrator's 230 MHz GBW at that crossing is not harmless
+(signoff/pending, crossed_corners). The quantizer bench on the preamplified slices has
+not run at the crossings.
 
 | figure | ff, bcs, 1.14 V, 85 C | ss, wcs, 1.14 V, 85 C | ss, bcs, 1.14 V, -40 C | ff, wcs, 1.26 V, 85 C |
 |---|---|---|---|---|
@@ -134,13 +184,9 @@ preamplified slices at the crossings are listed in signoff/pending.
 | I_u x R_in (%), ELD, residue, ladder ratios (%) | -0.28, +0.50, +0.75, -0.39 | -1.73, +1.27, +1.57, +0.34 | -1.24, +0.42, +0.66, +0.42 | +1.10, -0.21, -0.05, -0.42 |
 | lattice drift from its trim point, real against ideal switches (%) | 0.07 to 0.23 | 0.12 to 0.30 | 0.10 to 0.21 | 0.12 to 0.33 |
 | quantizer bench (first-cut comparators), outer thresholds (mV, nominal +-311) | time step lost on clk | +-354.7 | +-349.6 | +-369.9 |
+| whole stage: tone error (dB), k_q, commit 57b3f51 | | +0.578, 1.455 | | |
 
-`.ci/run` on a clean clone of commit aae781c beside a copy of shared/, with an empty
-HOME, gave the rows above and failed on two items that the next commits mend: the
-leakage row, still on signoff/pending, no longer failed, and the planted integrator fault
-no longer applied to the repaired sheet (doc/failures.rst, Planted integrator fault no
-longer caught). That run used 10,910 s of user CPU over every process of the check; it
-printed no wall time, because the check stopped on the failure.
+The figures without a commit come from the c8a4072 run.
 
 
 Running it
