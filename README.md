@@ -100,7 +100,9 @@ with no violation at 100 MHz; its bench checks the encoder on all 16 thermometer
 every code with one or two bubbles, the sequence generator against its polynomial
 (x^23 + x^18 + 1), the cancellation output against a real-arithmetic reference, and the
 LMS, which reached the known 3% path error within 1.8% of the first tap in 278,528 clocks
-against a 5% bound.
+(16,384 at step 2^-12, then 262,144 at 2^-16) against a 5% bound, with the thresholds
+shifted by a quarter step, four times the stage's cal weight. The clocks for a given bound
+grow with the square of that ratio.
 
 Other figures, from the same CI run unless a commit is named:
 
