@@ -1,5 +1,4 @@
 summer loop gain, eld step and power
-.include spice/summer.spice
 .option method=gear reltol=1e-4 rshunt=1e11
 .param ramp = 0
 
@@ -112,8 +111,8 @@ ieldn 0 teldn dc 0 pulse(0 -62.5u 300n 50p 50p 1u 2u)
 .nodeset v(xtlat.gp0)={vdd/2} v(xtlat.gp1)={vdd/2} v(xtlat.gp2)={vdd/2} v(xtlat.gp3)={vdd/2} v(xtlat.gp4)={vdd/2}
 .nodeset v(xtlat.gn0)={vdd/2} v(xtlat.gn1)={vdd/2} v(xtlat.gn2)={vdd/2} v(xtlat.gn3)={vdd/2} v(xtlat.gn4)={vdd/2}
 .nodeset v(xota.firstp)={vdd-0.58} v(xota.firstn)={vdd-0.58} v(xsum.xota.firstp)={vdd-0.58}
-.nodeset v(xsum.xota.firstn)={vdd-0.58} v(xsub.xx1.firstp)={vdd-0.55} v(xsub.xx1.firstn)={vdd-0.55}
-.nodeset v(xtsub.xx1.firstp)={vdd-0.55} v(xtsub.xx1.firstn)={vdd-0.55} v(resp)={vdd/2} v(resn)={vdd/2}
+.nodeset v(xsum.xota.firstn)={vdd-0.58} v(xsub.xx1_firstp)={vdd-0.55} v(xsub.xx1_firstn)={vdd-0.55}
+.nodeset v(xtsub.xx1_firstp)={vdd-0.55} v(xtsub.xx1_firstn)={vdd-0.55} v(resp)={vdd/2} v(resn)={vdd/2}
 
 .control
 set num_threads=1

@@ -254,12 +254,16 @@ def eliminate_floating(lines):
                 share = neighbours[a] * neighbours[b] / total
                 around[a][b] = around[a].get(b, 0.0) + share
                 around[b][a] = around[b].get(a, 0.0) + share
+    # the new capacitors go inside the subcircuit, ahead of its .ends
+    ends = next((index for index, fields in enumerate(result)
+                 if fields and fields[0].lower() == ".ends"), len(result))
+    added = []
     for a in sorted(around):
         for b in sorted(around[a]):
             if a < b and around[a][b] > 0.0:
                 serial += 1
-                result.append([f"Cf{serial}", a, b, f"{around[a][b]:.6g}"])
-    return result, len(floating)
+                added.append([f"Cf{serial}", a, b, f"{around[a][b]:.6g}"])
+    return result[:ends] + added + result[ends:], len(floating)
 
 
 def sum_wire_capacitors(lines):
