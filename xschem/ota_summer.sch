@@ -108,14 +108,14 @@ C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=C2 model=cap_cmim w=17.50e-6 l=17.
 C {lab_pin.sym} 2000 570 0 0 {name=l61 lab=zeron}
 C {lab_pin.sym} 2000 630 0 0 {name=l62 lab=outn}
 T {0.47 pF, sets gbw for the larger input pair} 2040 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2500 600 0 0 {name=R2 w=2.00e-6 l=0.89e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 600 0 0 {name=R2 w=2.00e-6 l=5.00e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 570 0 0 {name=l63 lab=firstp}
 C {lab_pin.sym} 2500 630 0 0 {name=l64 lab=zerop}
-T {nulling resistor near 1/gm of M13} 2540 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=R3 w=2.00e-6 l=0.89e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {nulling resistor, zero ahead of the output pole of the drawn lattice load} 2540 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=R3 w=2.00e-6 l=5.00e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 870 0 0 {name=l65 lab=firstn}
 C {lab_pin.sym} 0 930 0 0 {name=l66 lab=zeron}
-T {nulling resistor near 1/gm of M13} 40 850 0 0 0.2 0.2 {}
+T {nulling resistor, zero ahead of the output pole of the drawn lattice load} 40 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 900 0 0 {name=R4 w=1.00e-6 l=77.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 870 0 0 {name=l67 lab=outp}
 C {lab_pin.sym} 500 930 0 0 {name=l68 lab=cmsense}
