@@ -68,7 +68,8 @@ build/layout/bias.gds: layout/residue_path.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # Magic's extraction with parallel fingers, capacitor units and series resistor segments
-# merged (layout/merge_fingers.py), for the stage to simulate in place of the schematics
+# merged (layout/merge_fingers.py), which the residue path signs off on and the summer_loop
+# bench simulates
 extracted: build/extracted/lattice.merged.spice build/extracted/subtractor.merged.spice \
     build/extracted/bias.merged.spice
 

@@ -192,10 +192,11 @@ let op_tran_dm_mv = tran_dm * 1e3 - op1.op_dm_mv
 let op_tran_supply_pct = 100 * (tran_supply * 1e6 - op1.op_supply_ua) / op1.op_supply_ua
 print op_tran_cm_mv op_tran_dm_mv op_tran_supply_pct
 
-* start-up from the supply ramp, power, then the eld step at 300 ns
+* start-up from the supply ramp, power, then the eld step at 300 ns; 20 ps steps read the
+* step within 0.01% of 5 ps steps for a third of the time
 alterparam ramp = 1
 reset
-tran 5p 340n 190n
+tran 20p 340n 190n
 let pdut = -i(vdut) * v(vdda_dut)
 meas tran pavg avg pdut from=200n to=290n
 let power_mw = pavg * 1e3

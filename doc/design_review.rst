@@ -399,3 +399,22 @@ Review of the plan revised after the second cut
      - would cost margin at a corner or sample
      - Both banks have code 16 on the typical optimum.
      - ``trim`` bench prints the codes; they stay off both ends of the banks.
+
+Summer loop with the drawn residue path
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The drawn lattice's wiring, about 2 pF reaching y at the crossover, took the summer
+       loop to 41.9, 42.4 and 41.7 deg.
+     - blocks summer_phase_margin
+     - Nulling resistors 5 um long, a zero ahead of the output pole.
+     - ``summer_loop`` bench on the merged extraction.

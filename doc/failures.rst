@@ -233,7 +233,7 @@ Noise bench read the summer and residue path without shaping
    The first per-path noise bench multiplied each path's band-integrated noise by 0.227,
    the in-band rms of NTF1 for white noise, which overstates flicker-dominated sources
    (eld_summer read 37 uV at fast instead of 25). The bench now reads y and the residue
-   through an ideal bench differentiator (|H| = 2 pi f Ts, 0.6% over 2 sin(pi f/fs) at
+   through an ideal bench differentiator (``|H|`` = 2 pi f Ts, 0.6% over 2 sin(pi f/fs) at
    the band edge), so every device's spectrum is shaped before it is integrated.
 
 Noise bench operating point by secant
@@ -634,3 +634,30 @@ Trim optimum moved again
    session. Next step: re-centre the delay bank (and the gain bank about its new optimum)
    on the reworked summer and the merged extraction, as was done for the second cut, and
    then run `make trim` once.
+
+
+Residue path in place
+---------------------
+
+Figures in this section come from `signoff sim` runs of the summer_loop bench, or of its
+AC analyses alone with signoff's corner headers, on the netlists of the commit named.
+
+Summer loop margin with the drawn lattice on y
+   With the lattice, subtractor and bias block as drawn (their merged extraction) the
+   summer loop read 41.86, 42.42 and 41.65 deg at tt, slow and fast (commit fc80837),
+   where the bench with the schematic lattice and an 80 fF estimate on y had read 49.6 deg.
+   The loop crossover hardly moved (155 MHz at tt) while the OTA's own gain crossing fell
+   from 235 to 201 MHz. The lattice's wiring was the cause: with every wire capacitor of
+   the extracted lattice removed the loop read 50.1 deg at tt, with only those on inp and
+   inn removed 44.6 deg, and with only those on outp and outn, on the delay-bank nodes or
+   on the delay-bank gate lines removed 43.6, 44.0 and 43.7 deg. At the crossover the
+   6.5 pF arms and the closed delay switches tie those nets to y, so about 2 pF of wiring
+   loads the summer, and rerouting the lattice inputs alone could not reach 45 deg. The
+   nulling resistors (0.89 um, near 1/gm of the second stage) cancelled nothing. Three
+   compensations were tried on the drawn load at tt: a 0.6 pF Miller capacitor read
+   49.2 deg with the crossover down to 129 MHz, nulling resistors of 8 um read 59.4 deg
+   and of 15.3 um 67.3 deg. Resistors of 5 um (about 0.7 kOhm) put a left-half-plane zero
+   ahead of the output pole for the smallest change to the ELD step: 52.76, 54.75 and
+   51.22 deg at tt, slow and fast, and 72.2, 100.9 and 62.9 deg in the common-mode loop,
+   which read 61.2 deg at tt and 54.1 at fast before (commit 34894ca with the bench's
+   20 ps transient steps).

@@ -28,9 +28,10 @@ The levels above (integrator, summer, quantizer, DACs, stage) are hand-written S
 `spice/`. The lattice, the subtractor and the bias block are also drawn in Magic by
 `layout/residue_path.tcl` (`make layout`, picture in `doc/layout.png`) and signed off in
 `signoff/residue_path.toml` on their extraction with fingers, capacitor units and series
-resistor segments merged (`layout/merge_fingers.py`). The stage configuration still
-simulates their schematics, because its trim-code table has not been made on the
-extraction (see signoff/pending). Benches are plain ngspice decks or Tcl command benches
+resistor segments merged (`layout/merge_fingers.py`). The summer_loop bench loads the
+summer with that extraction. The other benches of the stage configuration still simulate
+their schematics, because its trim-code table has not been made on the extraction (see
+signoff/pending). Benches are plain ngspice decks or Tcl command benches
 in `benches/`, and the sine fit, the tester procedure, the replay of the residue path,
 the trim-code table and the noise integration are Tcl in `tcl/`. The logic (thermometer
 encoder, cal sequence generator and the digital cancellation with its LMS) is
