@@ -1,4 +1,5 @@
 summer loop gain, eld step and power
+* models and netlists are put in ahead of this by benches/summer_loop.tcl
 .option method=gear reltol=1e-4 rshunt=1e11
 .param ramp = 0
 
