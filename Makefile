@@ -46,7 +46,7 @@ duty: netlist
 
 # each block's shortest bench at the crossed corners, outside CI
 CROSSED_BENCHES := integrator_loop summer_loop subtractor_loop bias_loop quantizer dac lattice function
-crossed: netlist
+crossed: netlist layout
 	@for bench in $(CROSSED_BENCHES); do \
 	    signoff sim signoff/crossed/crossed.toml $$bench --out build/crossed/$$bench || exit 1; \
 	done
