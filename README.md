@@ -43,29 +43,35 @@ Results
 -------
 
 Every stage figure below is from a transistor-level simulation of the schematic netlists
-in ngspice; the residue-path rows are from the extracted layout. The rows come from the
-clean-clone run of `.ci/run` on commit 57b3f51 (`signoff run` on both configurations),
-which printed the same row figures as the last CI run of the previous circuit, because
-no netlist the stage simulates has changed since. Corners are tt (1.2 V, 27 C), slow (ss,
-1.14 V, -40 C, worst-case R and C) and fast (ff, 1.26 V, 85 C, best-case R and C); the
-noise row is judged at 85 C at every corner. `signoff run signoff/residue_path.toml` ends
-SIGNOFF PASS, and `signoff run signoff/stage.toml` ends SIGNOFF OPEN with every failing
-item on signoff/pending.
+in ngspice; the residue-path rows, and the summer's loop, use the extracted layout of the
+lattice, subtractor and bias block. The summer OTA's nulling resistors changed after the
+last clean-clone CI run (commit 57b3f51), so the rows that the summer takes part in were
+run again on the netlists of commit 34894ca with `signoff sim`, one bench and corner at a
+time while `make trim` ran on six other cores: function, power, startup, noise and the
+integrator, summer and subtractor loops, with the summer loop's bench as on commit
+4f8c829. The leakage rows carry the codes and trim-point figures of `make trim` on those
+netlists; the trim bench's reading of the whole stage at each corner with those codes
+held is made in CI and is not quoted here. The inter-stage gain, bias loop, logic, flow
+and residue-path rows are from the run of commit 57b3f51, on netlists that have not
+changed since. Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case R and
+C) and fast (ff, 1.26 V, 85 C, best-case R and C); the noise row is judged at 85 C at
+every corner. `signoff run signoff/residue_path.toml` ends SIGNOFF PASS, and `signoff run
+signoff/stage.toml` ends SIGNOFF OPEN with every failing item on signoff/pending.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| function_typical, function: decoded tone error at 127/4096 fs | +-0.5 dB | +0.238 | +0.267 | +0.082 | met |
+| function_typical, function: decoded tone error at 127/4096 fs | +-0.5 dB | +0.227 | +0.275 | +0.073 | met |
 | power, both supplies | 17 mW | 10.27 | | | met |
 | leakage, whole stage at the corner, codes held (dly/gain) | -28 dBFS | under its -44.1 floor (16/16) | -37.3 (8/16) | -36.5 (27/20) | met |
 | leakage_mismatch at tt, samples 1, 2, 3 (codes 16/18, 17/13, 16/17) | -28 dBFS | under the floors -48.3, -47.5, -47.5 | | | met |
 | leakage_stretch at tt | -36 dBFS | under its -44.1 floor | | | met |
 | inter_stage_gain at 1 MHz | 8.73 to 9.27 V/V | 9.020 | 9.006 | 8.944 | met |
 | inter_stage_gain_mismatch, 3 samples | 8.73 to 9.27 V/V | 9.024 to 9.071 | | | met |
-| integrator_phase_margin, integrator_cm_phase_margin | 50, 45 deg | 61.0, 64.8 | 63.9, 76.5 | 58.8, 62.3 | met |
-| summer_phase_margin, summer_cm_phase_margin | 45, 45 deg | 49.6, 63.6 | 49.7, 89.4 | 49.5, 56.4 | met |
+| integrator_phase_margin, integrator_cm_phase_margin | 50, 45 deg | 61.1, 64.8 | 64.0, 76.5 | 58.9, 62.4 | met |
+| summer_phase_margin, summer_cm_phase_margin (drawn lattice, subtractor and bias on y) | 45, 45 deg | 52.8, 72.2 | 54.8, 100.9 | 51.2, 62.9 | met |
 | subtractor_phase_margin, subtractor_cm_phase_margin | 45, 45 deg | 79.2, 57.3 | 80.2, 60.5 | 79.7, 55.8 | met |
 | bias_phase_margin | 45 deg | 88.7 | 98.4 | 80.3 | met |
-| noise, .noise estimate at 85 C, integrated from the device densities | 55 uVrms | 52.70 | 55.67 | 49.99 | pending |
+| noise, .noise estimate at 85 C, integrated from the device densities | 55 uVrms | 52.69 | 55.67 | 49.99 | pending |
 | startup, settling after a 100 ns supply ramp | 1000 ns | 175 | 295 | 220 | met |
 | logic_bench, logic_reset (Icarus, no corner) | 0, 0 | 0, 0 | | | met |
 | flow_violations, flow_setup_slack, flow_hold_slack (slow and fast, 5% derate) | 0, 0 ns, 0 ns | 0, +2.456 ns (slow; fast +5.646), +0.094 ns (fast; slow +0.365) | | | met |
@@ -105,14 +111,14 @@ LMS, which reached the known 3% path error within 1.8% of the first tap in 278,5
 shifted by a quarter step, four times the stage's cal weight. The clocks for a given bound
 grow with the square of that ratio.
 
-Other figures, from the same CI run unless a commit is named:
+Other figures, from the same runs as the rows they go with unless a commit is named:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| stage-level k_q (decoded v against y, 64 clocks, standard error 0.012 to 0.013) | 1.500 | 1.519 | 1.477 |
-| residue peak over the fit, whole stage at the held codes (V) | 0.449 | 0.383 | 0.447 |
-| ELD latch hold margin (ps) | 206 | 295 | 165 |
-| whole-stage CPU seconds per simulated us, function bench with the other CI runs sharing 8 cores | 630 | 652 | 625 |
+| stage-level k_q (decoded v against y, 64 clocks, standard error 0.012 to 0.013) | 1.508 | 1.545 | 1.477 |
+| residue peak over the fit, whole stage at the held codes (V), run of commit 57b3f51 before the summer change | 0.449 | 0.383 | 0.447 |
+| ELD latch hold margin (ps) | 208 | 291 | 169 |
+| whole-stage CPU seconds per simulated us, function bench with make trim's six runs sharing 8 cores | 689 | 553 | 492 |
 | noise groups R_in / integrator OTA / main DAC / summer and ELD DAC / residue path / bias (uV) | 22.3 / 18.0 / 29.4 / 22.2 / 23.2 / 7.4 | 23.4 / 21.3 / 30.9 / 23.4 / 23.3 / 7.1 | 21.2 / 16.3 / 27.8 / 21.0 / 22.6 / 7.4 |
 | summer group: summer MOS / summer rppd / ELD DAC MOS / ELD DAC rppd (uV) | 13.7 / 12.3 / 10.9 / 6.1 | 14.5 / 12.9 / 11.5 / 6.4 | 13.0 / 11.7 / 10.2 / 5.7 |
 | residue path: lattice rppd / subtractor MOS / subtractor rppd / residue DAC MOS / residue DAC rppd (uV) | 6.4 / 6.5 / 9.3 / 17.2 / 8.4 | 6.4 / 6.4 / 9.4 / 17.3 / 8.5 | 6.3 / 6.5 / 9.1 / 16.8 / 8.1 |
@@ -149,9 +155,11 @@ The whole stage ran at 625 to 652 CPU seconds per simulated us in this run, agai
 to 409 in the run of commit aae781c with the same netlists, so the machine's load moves
 this figure by half. The replay at the held codes (1,190 s in that run) has left CI, and
 the start-up bench now runs at reltol 1e-3 with the whole-stage current tolerance (175,
-295 and 220 ns as before, for about 60% of its CPU time at slow). The summer loop costs 20
-times the other loop benches and is the next thing to cut, with the whole-stage cost per
-simulated us.
+295 and 220 ns as before, for about 60% of its CPU time at slow). The summer loop bench
+now simulates the drawn residue path twice over and steps its ramp and ELD transient at
+20 ps instead of 5 ps, and took 1,400 CPU seconds for its three corners on commit 4f8c829
+(`signoff sim`, one corner at a time beside `make trim`), so the whole-stage cost per
+simulated us is the next thing to cut.
 
 ### Work not in this tree yet
 
@@ -181,7 +189,8 @@ not run at the crossings.
 |---|---|---|---|---|
 | integrator PM / CM PM (deg), commit b18b582 | 58.4 / 79.1 | 65.1 / 91.6 | 57.0 / 72.8 | 64.8 / 68.9 |
 | integrator GBW (MHz), output CM offset (mV), commit b18b582 | 330, 0.2 | 230, 12.3 | 442, 15.8 | 275, -12.2 |
-| summer PM / CM PM (deg), output CM offset (mV) | 54.3 / 66.2, 34.5 | 58.8 / 125.4, 46.5 | 48.5 / 112.7, 40.0 | 53.2 / 55.5, 13.6 |
+| summer PM / CM PM (deg), output CM offset (mV), schematic lattice on y | 54.3 / 66.2, 34.5 | 58.8 / 125.4, 46.5 | 48.5 / 112.7, 40.0 | 53.2 / 55.5, 13.6 |
+| summer PM / CM PM (deg) with the drawn residue path on y, commit 4f8c829 | 52.3 / 72.2 | 59.3 / 102.4 | 48.4 / 103.7 | 57.3 / 69.0 |
 | subtractor PM / CM PM (deg) | 81.5 / 58.4 | 82.1 / 72.9 | 81.6 / 59.4 | 79.9 / 62.0 |
 | bias loop PM (deg) | 78.0 | 83.9 | 87.7 | 89.7 |
 | I_u x R_in (%), ELD, residue, ladder ratios (%) | -0.28, +0.50, +0.75, -0.39 | -1.73, +1.27, +1.57, +0.34 | -1.24, +0.42, +0.66, +0.42 | +1.10, -0.21, -0.05, -0.42 |
