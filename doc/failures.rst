@@ -660,4 +660,6 @@ Summer loop margin with the drawn lattice on y
    ahead of the output pole for the smallest change to the ELD step: 52.76, 54.75 and
    51.22 deg at tt, slow and fast, and 72.2, 100.9 and 62.9 deg in the common-mode loop,
    which read 61.2 deg at tt and 54.1 at fast before (commit 34894ca with the bench's
-   20 ps transient steps).
+   20 ps transient steps). With the new resistors `make trim` found 16/17, 6/17 and 27/20
+   at tt, slow and fast and 15/18, 15/14 and 15/19 on the samples, against 16/16, 8/16,
+   27/20, 16/18, 17/13 and 16/17 before.

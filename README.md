@@ -62,9 +62,9 @@ signoff/stage.toml` ends SIGNOFF OPEN with every failing item on signoff/pending
 |---|---|---|---|---|---|
 | function_typical, function: decoded tone error at 127/4096 fs | +-0.5 dB | +0.227 | +0.275 | +0.073 | met |
 | power, both supplies | 17 mW | 10.27 | | | met |
-| leakage, whole stage at the corner, codes held (dly/gain) | -28 dBFS | under its -44.1 floor (16/16) | -37.3 (8/16) | -36.5 (27/20) | met |
-| leakage_mismatch at tt, samples 1, 2, 3 (codes 16/18, 17/13, 16/17) | -28 dBFS | under the floors -48.3, -47.5, -47.5 | | | met |
-| leakage_stretch at tt | -36 dBFS | under its -44.1 floor | | | met |
+| leakage, whole stage at the found codes (dly/gain) at the trim point, 27 C and 1.2 V | -28 dBFS | under its -47.5 floor (16/17) | under its -48.5 floor (6/17) | under its -44.6 floor (27/20) | judged at the corner in CI |
+| leakage_mismatch at tt, samples 1, 2, 3 (codes 15/18, 15/14, 15/19), at the trim point | -28 dBFS | -50.1, -49.8 and under its -50.3 floor | | | judged at the corner in CI |
+| leakage_stretch at tt, at the trim point | -36 dBFS | under its -47.5 floor | | | stretch |
 | inter_stage_gain at 1 MHz | 8.73 to 9.27 V/V | 9.020 | 9.006 | 8.944 | met |
 | inter_stage_gain_mismatch, 3 samples | 8.73 to 9.27 V/V | 9.024 to 9.071 | | | met |
 | integrator_phase_margin, integrator_cm_phase_margin | 50, 45 deg | 61.1, 64.8 | 64.0, 76.5 | 58.9, 62.4 | met |
@@ -80,17 +80,16 @@ signoff/stage.toml` ends SIGNOFF OPEN with every failing item on signoff/pending
 | model_agreement, procedure_*, dynamic_range | | | | | not built |
 
 A leakage reading more than 3 dB under its own fit floor (the same fit six bins either
-side of the tone) is not resolved and is quoted as under that floor. The trim bench read
--50.4 dBFS at tt against a floor of -44.1 dBFS, and -53.3, -66.1 and -50.8 dBFS on the
-samples against floors of -48.3, -47.5 and -47.5 dBFS. At slow (-37.3 against -40.9) and
-fast (-36.5 against -43.8) the reading stands above its floor.
-
-The codes come from the committed table (`benches/trim_codes.tsv`, made by `make trim`
-on commit 939fe46's netlists, which the stage still simulates), where the tester
-procedure found them at each process's trim point (27 C, 1.2 V) by replay in 7 to 13
-measurements. Every code is off the ends of its bank. The replay's check against the
-whole stage at the held codes has left the CI run and is now made by `make trim`, which
-also records the whole stage at the found codes; that new step has not run yet.
+side of the tone) is not resolved and is quoted as under that floor. The codes come from
+the committed table (`benches/trim_codes.tsv`, made by `make trim` on the netlists of
+commit 34894ca), where the tester procedure found them at each process's trim point
+(27 C, 1.2 V) by replay in 9 to 13 measurements, and every code is off the ends of its
+bank. At the found codes the whole stage read -51.31, -52.81 and -52.12 dBFS at tt, slow
+and fast, against floors of -47.48, -48.45 and -44.64 dBFS, and -50.14, -49.75 and
+-55.07 dBFS on the samples, against -50.29, -50.96 and -50.33 dBFS. The replay matched
+the whole stage to 60.8 to 65.7 dB under the tone at codes 16/16 and at the found codes.
+The leakage rows themselves are judged by the trim bench in CI, on the whole stage at
+each corner's own supply and temperature with the codes held.
 
 The lattice rows' bounds are the reach of the trim banks around the schematic's typical
 figure (-2.76 dB, -38.0 deg). The drawn lattice (158,640 um^2), subtractor (51,191 um^2)
