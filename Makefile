@@ -44,12 +44,9 @@ trim: netlist
 duty: netlist
 	signoff sim signoff/stage.toml duty --corner tt
 
-# each block's shortest bench at the crossed corners, outside CI
-CROSSED_BENCHES := integrator_loop summer_loop subtractor_loop bias_loop quantizer dac lattice function
+# each block's shortest bench at the crossed corners, judged on the crossed rows, outside CI
 crossed: netlist layout
-	@for bench in $(CROSSED_BENCHES); do \
-	    signoff sim signoff/crossed/crossed.toml $$bench --out build/crossed/$$bench || exit 1; \
-	done
+	signoff run signoff/crossed/crossed.toml
 
 # the residue path drawn in Magic; Magic leaves EXTBlock out of the GDS, so it is added after
 PYTHON_EXE ?= python3

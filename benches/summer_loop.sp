@@ -1,6 +1,7 @@
 summer loop gain, eld step and power
 * models and netlists are put in ahead of this by benches/summer_loop.tcl
-.option method=gear reltol=1e-4 rshunt=1e11
+* KLU read the same margins and ELD step as the default solver at tt in 62% of the CPU time
+.option method=gear reltol=1e-4 rshunt=1e11 klu
 .param ramp = 0
 
 * supplies and references

@@ -663,3 +663,63 @@ Summer loop margin with the drawn lattice on y
    20 ps transient steps). With the new resistors `make trim` found 16/17, 6/17 and 27/20
    at tt, slow and fast and 15/18, 15/14 and 15/19 on the samples, against 16/16, 8/16,
    27/20, 16/18, 17/13 and 16/17 before.
+
+
+Crossed corners on the third cut
+--------------------------------
+
+Figures in this section come from `signoff sim` runs of each bench of
+signoff/crossed/crossed.toml at each of its four crossings, on the netlists of commit
+a4c01a5, which the rows of that configuration now judge (`make crossed`).
+
+Integrator GBW under 300 MHz at 85 C (open)
+   The integrator OTA reads 230 MHz at ss, wcs, 1.14 V, 85 C and 275 MHz at ff, wcs,
+   1.26 V, 85 C, against the 300 MHz of its budget, with 65.2 and 64.9 deg of margin.
+   The whole stage at the first of these crossings reads a tone error of +0.478 dB,
+   inside the function row's +-0.5 dB, and k_q 1.554 +- 0.012 (function bench). A wider
+   tail or pair changes the stage netlist that the trim-code table is checked against, so
+   the repair waits for the next `make trim`. Both cases are rows of the crossed
+   configuration and are listed in signoff/pending.
+
+Quantizer gain drift from the trim point at 85 C (open)
+   The quantizer bench reads k_q 1.535 at ss, wcs, 1.14 V, 85 C against 1.504 at its
+   trim point (ss at 27 C and 1.2 V), a drift of +2.04%, and 1.462 against 1.479 at ff,
+   wcs, 1.26 V, 85 C (-1.14%), against +-0.7%. At ss, bcs, -40 C the drift is +0.56%. At
+   the first crossing the ladder's end taps alone give k_q 1.524, so most of the drift is
+   the ladder's span; the dac bench reads the ladder-to-main current ratio 0.75% low
+   there. The trim pass does not print its own ladder figure, so the split at the trim
+   point was not measured. At ff, wcs, 1.26 V, 85 C the lowest threshold sits at
+   -333.9 mV, 0.296 LSB off the line through the other fourteen, against a quarter LSB.
+   Both wait, as the integrator does, for a netlist change and the next `make trim`.
+
+Lattice drift at the end of the gain bank
+   With real switches against ideal ones, the lattice's 6.2 MHz transfer moves 0.305%
+   from its trim point at ff, wcs, 1.26 V, 85 C with the gain code at 31, against 0.3%.
+   At the codes in use (gain 14 to 20) it moves 0.10 to 0.21% there, and 0.04 to 0.30% at
+   every code and crossing read. The switches' own on-resistance moves at most 0.013% of
+   their branch. The row is listed in signoff/pending with its figure.
+
+Quantizer bench time step at the fast trim point (open)
+   At ff, bcs, 1.14 V, 85 C the corner pass runs through (k_q 1.507, worst threshold
+   0.002 LSB), and the trim pass, which is the fast corner's trim point (ff at 27 C and
+   1.2 V), loses its time step at 1.415 us with node vcm named, as the committed deck did
+   at the locked fast corner. A copy with the KLU solver failed at the same instant, and
+   at the fast corner's own pass it failed at 0.995 us. So the drift at that crossing is
+   not measured.
+
+
+Simulation cost on the third cut
+--------------------------------
+
+KLU solver lost the start-up bench's time step
+   ngspice's KLU solver was compared with its default on copies of the tt decks run one
+   at a time beside other simulations (commit a4c01a5). The function bench read the same
+   tone error, k_q and ELD hold margin (0.2265 dB, 1.5079 and 208.3 ps) in 218 instead
+   of 270 s of analysis time, the trim bench's whole-stage record the same leakage, phase,
+   floor and residue peak (-51.31 dBFS, -1.3023 rad, -47.48 dBFS and 0.448 V) in 688
+   instead of 796 s, and the summer loop bench the same margins and ELD step in 106
+   instead of 171 CPU seconds. With KLU in the decks, `signoff sim` then read the
+   function bench at slow and fast, the trim bench at tt, slow and fast and on the three
+   samples, and the summer loop bench at slow and fast to the printed digit of the
+   figures before, with no rerun. The start-up bench with KLU lost its time step at tt on
+   vdda at 95.5 ns, on the supply ramp, so it keeps the default solver.

@@ -44,16 +44,14 @@ Results
 
 Every stage figure below is from a transistor-level simulation of the schematic netlists
 in ngspice; the residue-path rows, and the summer's loop, use the extracted layout of the
-lattice, subtractor and bias block. The summer OTA's nulling resistors changed after the
-last clean-clone CI run (commit 57b3f51), so the rows that the summer takes part in were
-run again on the netlists of commit 34894ca with `signoff sim`, one bench and corner at a
-time while `make trim` ran on six other cores: function, power, startup, noise and the
-integrator, summer and subtractor loops, with the summer loop's bench as on commit
-4f8c829. The leakage rows carry the codes and trim-point figures of `make trim` on those
-netlists; the trim bench's reading of the whole stage at each corner with those codes
-held is made in CI and is not quoted here. The inter-stage gain, bias loop, logic, flow
-and residue-path rows are from the run of commit 57b3f51, on netlists that have not
-changed since. Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case R and
+lattice, subtractor and bias block. The function, power, leakage, inter-stage gain, noise,
+loop and start-up rows are from the clean-clone CI run of commit a4c01a5 (the function,
+power, start-up, noise and loop figures were first read with `signoff sim` on the
+netlists of commit 34894ca and that run read each of them to the printed digit). The
+leakage rows are the trim bench's whole-stage records at each corner's own supply and
+temperature with the codes of `benches/trim_codes.tsv` held. The logic, flow and
+residue-path rows are from the run of commit 57b3f51, on sources that have not changed
+since. Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case R and
 C) and fast (ff, 1.26 V, 85 C, best-case R and C); the noise row is judged at 85 C at
 every corner. `signoff run signoff/residue_path.toml` ends SIGNOFF PASS, and `signoff run
 signoff/stage.toml` ends SIGNOFF OPEN with every failing item on signoff/pending.
@@ -62,9 +60,9 @@ signoff/stage.toml` ends SIGNOFF OPEN with every failing item on signoff/pending
 |---|---|---|---|---|---|
 | function_typical, function: decoded tone error at 127/4096 fs | +-0.5 dB | +0.227 | +0.275 | +0.073 | met |
 | power, both supplies | 17 mW | 10.27 | | | met |
-| leakage, whole stage at the found codes (dly/gain) at the trim point, 27 C and 1.2 V | -28 dBFS | under its -47.5 floor (16/17) | under its -48.5 floor (6/17) | under its -44.6 floor (27/20) | judged at the corner in CI |
-| leakage_mismatch at tt, samples 1, 2, 3 (codes 15/18, 15/14, 15/19), at the trim point | -28 dBFS | -50.1, -49.8 and under its -50.3 floor | | | judged at the corner in CI |
-| leakage_stretch at tt, at the trim point | -36 dBFS | under its -47.5 floor | | | stretch |
+| leakage, whole stage at the corner with the found codes (dly/gain) held | -28 dBFS | under its -47.5 floor (16/17) | -43.2 (6/17) | -37.4 (27/20) | met |
+| leakage_mismatch at tt, samples 1, 2, 3 (codes 15/18, 15/14, 15/19) | -28 dBFS | -50.1, -49.8 and under its -50.3 floor | | | met |
+| leakage_stretch at tt | -36 dBFS | under its -47.5 floor | | | stretch, met |
 | inter_stage_gain at 1 MHz | 8.73 to 9.27 V/V | 9.020 | 9.006 | 8.944 | met |
 | inter_stage_gain_mismatch, 3 samples | 8.73 to 9.27 V/V | 9.024 to 9.071 | | | met |
 | integrator_phase_margin, integrator_cm_phase_margin | 50, 45 deg | 61.1, 64.8 | 64.0, 76.5 | 58.9, 62.4 | met |
@@ -84,12 +82,14 @@ side of the tone) is not resolved and is quoted as under that floor. The codes c
 the committed table (`benches/trim_codes.tsv`, made by `make trim` on the netlists of
 commit 34894ca), where the tester procedure found them at each process's trim point
 (27 C, 1.2 V) by replay in 9 to 13 measurements, and every code is off the ends of its
-bank. At the found codes the whole stage read -51.31, -52.81 and -52.12 dBFS at tt, slow
-and fast, against floors of -47.48, -48.45 and -44.64 dBFS, and -50.14, -49.75 and
--55.07 dBFS on the samples, against -50.29, -50.96 and -50.33 dBFS. The replay matched
-the whole stage to 60.8 to 65.7 dB under the tone at codes 16/16 and at the found codes.
-The leakage rows themselves are judged by the trim bench in CI, on the whole stage at
-each corner's own supply and temperature with the codes held.
+bank. At the found codes and the trim point the whole stage read -51.31, -52.81 and
+-52.12 dBFS for tt, slow and fast, against floors of -47.48, -48.45 and -44.64 dBFS, and
+-50.14, -49.75 and -55.07 dBFS on the samples, against -50.29, -50.96 and -50.33 dBFS.
+The replay matched the whole stage to 60.8 to 65.7 dB under the tone at codes 16/16 and
+at the found codes. The trim bench then holds those codes at each corner's own supply and
+temperature, and in the CI run of commit a4c01a5 read -51.31 dBFS at tt (floor -47.48),
+-43.22 at slow and -37.41 at fast, and on the samples (which sit at the trim point) the
+figures above; the fit floors of the slow and fast records were not kept from that run.
 
 The lattice rows' bounds are the reach of the trim banks around the schematic's typical
 figure (-2.76 dB, -38.0 deg). The drawn lattice (158,640 um^2), subtractor (51,191 um^2)
