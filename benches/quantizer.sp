@@ -126,7 +126,9 @@ save v(vdda_q) v(vddd_q) v(clkc) v(yp) v(yn) v(vcm) v(xq.t1) v(xq.t15)
 + v(xq.xcomp9.amp_p) v(xq.xcomp9.amp_n) v(xq.xcomp10.amp_p) v(xq.xcomp10.amp_n) v(xq.xcomp11.amp_p) v(xq.xcomp11.amp_n) v(xq.xcomp12.amp_p) v(xq.xcomp12.amp_n) v(xq.xcomp13.amp_p) v(xq.xcomp13.amp_n) v(xq.xcomp14.amp_p) v(xq.xcomp14.amp_n) v(xq.xcomp15.amp_p) v(xq.xcomp15.amp_n)
 
 * at the corner
-tran 1n 2150n uic
+* The step is capped at 0.5 ns as in the whole-stage decks. With 1 ns steps the fast trim
+* point lost its time step on vcm at 1.415 us, at the same instant with either solver.
+tran 1n 2150n 0 0.5n uic
 meas tran supply_d find v(vddd_q) at=390n
 meas tran supply_a find v(vdda_q) at=390n
 let half = supply_d / 2
@@ -238,7 +240,7 @@ reset
 * current tolerance carried the slow trim point through its supply ramp
 option temp=27
 option abstol=1e-10
-tran 1n 2150n uic
+tran 1n 2150n 0 0.5n uic
 meas tran supply_d find v(vddd_q) at=390n
 meas tran supply_a find v(vdda_q) at=390n
 let half = supply_d / 2

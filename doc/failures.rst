@@ -684,13 +684,14 @@ Integrator GBW under 300 MHz at 85 C (open)
 Quantizer gain drift from the trim point at 85 C (open)
    The quantizer bench reads k_q 1.535 at ss, wcs, 1.14 V, 85 C against 1.504 at its
    trim point (ss at 27 C and 1.2 V), a drift of +2.04%, and 1.462 against 1.479 at ff,
-   wcs, 1.26 V, 85 C (-1.14%), against +-0.7%. At ss, bcs, -40 C the drift is +0.56%. At
-   the first crossing the ladder's end taps alone give k_q 1.524, so most of the drift is
-   the ladder's span; the dac bench reads the ladder-to-main current ratio 0.75% low
-   there. The trim pass does not print its own ladder figure, so the split at the trim
-   point was not measured. At ff, wcs, 1.26 V, 85 C the lowest threshold sits at
-   -333.9 mV, 0.296 LSB off the line through the other fourteen, against a quarter LSB.
-   Both wait, as the integrator does, for a netlist change and the next `make trim`.
+   wcs, 1.26 V, 85 C (-1.14%), against +-0.7%. At ss, bcs, -40 C the drift is +0.56%.
+   The dac bench at the first crossing moves the ladder-to-main current ratio by -0.62%
+   and I_u x R_in by -0.42% from the trim point, so the ladder step itself shrinks by
+   about 1.0% and accounts for half of the drift. At the second it grows by about 0.47%
+   (-0.06% and +0.52%), under half of it. The rest is in the slices. At ff, wcs, 1.26 V,
+   85 C the lowest threshold sits at -333.9 mV, 0.296 LSB off the line through the
+   other fourteen, against a quarter LSB. Both wait, as the integrator does, for a
+   netlist change and the next `make trim`.
 
 Lattice drift at the end of the gain bank
    With real switches against ideal ones, the lattice's 6.2 MHz transfer moves 0.305%

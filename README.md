@@ -131,34 +131,30 @@ sweep that stopped at 5.012 MHz; the row moved from 53.0, 58.4 and 48.7 uV to 52
 
 ### CI cost
 
-`.ci/run` on a clean clone of commit 57b3f51 beside a copy of shared/, with an empty HOME,
-ended with `ci cpu total: 17919.188 s user and 88.356 s system over every process of
-make check` and a wall time of 3,157 s on 8 cores, against the 12,000 CPU seconds and 30
-minutes that CI must keep (signoff/pending, ci_cost). `.ci/cpu.tcl` samples `/proc` once
-a second while the check runs and charges each process to the signoff run folder it works
-in, so a process shorter than a sample can be missed; it charged 17,898 s of the total:
+`.ci/run` on a clean clone of commit a4c01a5 beside a copy of shared/, with an empty HOME,
+ended with 19,014 s of user CPU over every process of `make check` and a wall time of
+3,319 s on 8 cores, against the 12,000 CPU seconds and 30 minutes that CI must keep
+(signoff/pending, ci_cost). `.ci/cpu.tcl` samples `/proc` once a second while the check
+runs and charges each process to the signoff run folder it works in. The largest charges
+were these (the smaller ones were not kept from that run):
 
 | bench (all corners and samples) | CPU seconds |
 |---|---|
-| trim (six whole-stage records of 2.91 us and the inter-stage gain runs) | 10,411 |
-| flow (OpenROAD on two threads) | 1,819 |
-| function (three whole-stage runs of 0.99 us) | 1,754 |
-| summer_loop | 1,720 |
-| startup | 1,485 |
-| integrator and logic faults | 175 |
-| integrator_loop, subtractor_loop, bias_loop, noise, logic | 254 |
-| residue_path configuration (extraction, DRC, LVS, lattice_ac, layout fault) | 102 |
-| netlists, layout and tests | 178 |
+| trim (six whole-stage records of 2.91 us and the inter-stage gain runs) | 11,596 |
+| function (three whole-stage runs of 0.99 us) | 1,933 |
+| flow (OpenROAD on two threads) | 1,767 |
+| startup | 1,503 |
+| summer_loop | 1,423 |
 
-The whole stage ran at 625 to 652 CPU seconds per simulated us in this run, against 393
-to 409 in the run of commit aae781c with the same netlists, so the machine's load moves
-this figure by half. The replay at the held codes (1,190 s in that run) has left CI, and
-the start-up bench now runs at reltol 1e-3 with the whole-stage current tolerance (175,
-295 and 220 ns as before, for about 60% of its CPU time at slow). The summer loop bench
-now simulates the drawn residue path twice over and steps its ramp and ELD transient at
-20 ps instead of 5 ps, and took 1,400 CPU seconds for its three corners on commit 4f8c829
-(`signoff sim`, one corner at a time beside `make trim`), so the whole-stage cost per
-simulated us is the next thing to cut.
+The same decks cost far less CPU when fewer simulations share the machine: the function
+bench took 651 CPU seconds per simulated us in that run (1,933 s over three runs of
+0.99 us) and 272 at tt with `signoff sim` beside six other simulations (commit a4c01a5),
+and a copy of the summer loop deck took 171 CPU seconds at tt beside seven others against
+about 474 a corner in CI. Since that run the whole-stage decks
+(function, trim and the trim search's records) and the summer loop bench use ngspice's
+KLU solver, which read every figure of those benches to the printed digit at tt, slow and
+fast and on the samples for 14 to 38% less CPU at tt (doc/failures.rst, KLU solver lost
+the start-up bench's time step). The start-up bench keeps the default solver.
 
 ### Work not in this tree yet
 
