@@ -156,7 +156,9 @@ Each finding is a failing case seen in simulation.
        and 1.511 at tt, slow and fast on commit b0015b2, 1.492, 1.527 and 1.479 after
        the DAC and summer repairs, standard error 0.012 to 0.014); ``quantizer``
        bench prints the 15 thresholds, ``kq``, ``th_error_max_lsb`` and ``kq_drift_pct``
-       on the real summer, bias block and clock buffer.
+       on the real summer, bias block and clock buffer (1.495, 1.514 and 1.485, worst
+       threshold 0.012 to 0.035 LSB, drift 0, +0.64 and -0.37% on commit 57aa2b4; stage
+       ``kq`` 1.508, 1.545 and 1.477, function bench on commit 8ad3a81).
    * - F2
      - Every mirror from the V-to-I device to the DAC units runs at its own drain
        voltage, so I_u x R_in sits 4.3 to 10% low and the ELD-to-main ratio drifts 7.4%.

@@ -492,7 +492,7 @@ Quantizer trim point at the corner's temperature
    (k_q 1.5144 at the corner, 1.5047 at the trim point, worst threshold 0.035 LSB;
    quantizer bench as on commit 7fbaf29), inside the +-0.7% of the plan.
 
-Quantizer bench time step on vcm (open)
+Quantizer bench time step on vcm
    Newton fails for good at one time point with node vcm named, and which solver setting
    fails moves with the corner: with reltol 1e-4 alone the slow corner pass runs and the
    slow trim pass (68.7 ns) and the fast corner pass (1.255 us) fail; with abstol 1e-10 in
@@ -503,6 +503,8 @@ Quantizer bench time step on vcm (open)
    at the corner and 1.4905 at the trim point (drift -0.37%), worst threshold 0.022 LSB.
    The cause is not found; a rerun with another setting, as the whole-stage decks do,
    would need the bench as a Tcl command.
+   A 0.5 ns step cap later carried every pass through (Crossed corners on the third cut,
+   Quantizer bench time step at the fast trim point).
 
 Whole stage lost its time step on the supply ramp in mismatch samples
    With the repairs merged, the trim search's whole-stage record lost its time step on
@@ -700,13 +702,17 @@ Lattice drift at the end of the gain bank
    every code and crossing read. The switches' own on-resistance moves at most 0.013% of
    their branch. The row is listed in signoff/pending with its figure.
 
-Quantizer bench time step at the fast trim point (open)
-   At ff, bcs, 1.14 V, 85 C the corner pass runs through (k_q 1.507, worst threshold
+Quantizer bench time step at the fast trim point
+   At ff, bcs, 1.14 V, 85 C the corner pass ran through (k_q 1.507, worst threshold
    0.002 LSB), and the trim pass, which is the fast corner's trim point (ff at 27 C and
-   1.2 V), loses its time step at 1.415 us with node vcm named, as the committed deck did
+   1.2 V), lost its time step at 1.415 us with node vcm named, as the committed deck did
    at the locked fast corner. A copy with the KLU solver failed at the same instant, and
-   at the fast corner's own pass it failed at 0.995 us. So the drift at that crossing is
-   not measured.
+   at the fast corner's own pass at 0.995 us. A copy of the trim pass alone failed at
+   1.415 us with the bench's 1 ns steps and ran through to 1.5 us with the step capped
+   at 0.5 ns, as the whole-stage decks cap it. The bench now caps both passes at 0.5 ns
+   and runs end to end at tt, slow and fast (commit 57aa2b4): k_q 1.4948, 1.5143 and
+   1.4847, worst threshold 0.012, 0.035 and 0.026 LSB, drift from the trim point 0,
+   +0.64 and -0.37%. This closes the fourth attempt on the time step of this bench.
 
 
 Simulation cost on the third cut

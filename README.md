@@ -122,12 +122,13 @@ Other figures, from the same runs as the rows they go with unless a commit is na
 | summer group: summer MOS / summer rppd / ELD DAC MOS / ELD DAC rppd (uV) | 13.7 / 12.3 / 10.9 / 6.1 | 14.5 / 12.9 / 11.5 / 6.4 | 13.0 / 11.7 / 10.2 / 5.7 |
 | residue path: lattice rppd / subtractor MOS / subtractor rppd / residue DAC MOS / residue DAC rppd (uV) | 6.4 / 6.5 / 9.3 / 17.2 / 8.4 | 6.4 / 6.4 / 9.4 / 17.3 / 8.5 | 6.3 / 6.5 / 9.1 / 16.8 / 8.1 |
 | DAC gate line at full scale against one unit's own noise (uV) | 35.1 / 6.3 | 35.7 / 6.6 | 34.1 / 5.9 |
-| quantizer bench k_q, worst threshold error (LSB), k_q drift from the trim point (%), commits 207a16f, 7fbaf29, 207a16f | 1.495, 0.012, 0 | 1.514, 0.035, +0.64 | 1.485, 0.022, -0.37 |
+| quantizer bench k_q, worst threshold error (LSB), k_q drift from the trim point (%), commit 57aa2b4 | 1.495, 0.012, 0 | 1.514, 0.035, +0.64 | 1.485, 0.026, -0.37 |
 
 The noise groups are now integrated from each device's density over 1 kHz to 6.25 MHz
 (`tcl/noiseband.tcl`), where the second cut summed ngspice's per-device totals over a
 sweep that stopped at 5.012 MHz; the row moved from 53.0, 58.4 and 48.7 uV to 52.70,
-55.67 and 49.99 uV with no circuit change. The quantizer bench is not run by CI.
+55.67 and 49.99 uV with no circuit change. The quantizer bench is not run by CI; it ran
+at each corner with `signoff sim` on commit 57aa2b4.
 
 ### CI cost
 
@@ -168,33 +169,35 @@ on this table.
 
 ### Crossed corners
 
-`make crossed` ran each block bench on commit c8a4072 at the crossings of process,
-passives, supply and temperature in `signoff/crossed/crossed.toml` (outside CI). Since
-then the dac bench meets its rules at all four crossings (commit d7f4519), the summer's
-output common mode sits within 13 mV of vcm at the three that missed (commit 58ff6b4),
-and the integrator's within 16 mV at all four (integrator_loop bench, commit b18b582).
-The whole stage at ss, wcs, 1.14 V and 85 C (function bench of the crossed configuration,
-commit 57b3f51, with the lattice, subtractor and bias extracted) reads a tone error of
-+0.578 dB and k_q 1.455 +- 0.020, outside the +-0.5 dB of the function row and at the
-edge of k_q's 1.5 +- 3%, so the integrator's 230 MHz GBW at that crossing is not harmless
-(signoff/pending, crossed_corners). The quantizer bench on the preamplified slices has
-not run at the crossings.
+`make crossed` runs `signoff run signoff/crossed/crossed.toml` outside CI: each block's
+bench, and the whole stage's function bench, at the four crossings of process, passives,
+supply and temperature that the locked corners leave out, judged on rows that hold each
+block to its budget. On commit 57aa2b4 it ended SIGNOFF FAIL with 20 of its 25 rows met;
+the five it missed are listed in signoff/pending under `crossed:`, and the cases that
+failed on earlier runs (the dac levels at ss, 85 C and 1.14 V, the summer's output common
+mode at three crossings and the integrator's at two) are met there and keep their rows.
+The integrator loop and lattice benches found their operating points at ss, bcs, 1.14 V,
+-40 C only by ngspice's transient fallback, as signoff notes (signoff/pending,
+operating_points).
 
 | figure | ff, bcs, 1.14 V, 85 C | ss, wcs, 1.14 V, 85 C | ss, bcs, 1.14 V, -40 C | ff, wcs, 1.26 V, 85 C |
 |---|---|---|---|---|
-| integrator PM / CM PM (deg), commit b18b582 | 58.4 / 79.1 | 65.1 / 91.6 | 57.0 / 72.8 | 64.8 / 68.9 |
-| integrator GBW (MHz), output CM offset (mV), commit b18b582 | 330, 0.2 | 230, 12.3 | 442, 15.8 | 275, -12.2 |
-| summer PM / CM PM (deg), output CM offset (mV), schematic lattice on y | 54.3 / 66.2, 34.5 | 58.8 / 125.4, 46.5 | 48.5 / 112.7, 40.0 | 53.2 / 55.5, 13.6 |
-| summer PM / CM PM (deg) with the drawn residue path on y, commit 4f8c829 | 52.3 / 72.2 | 59.3 / 102.4 | 48.4 / 103.7 | 57.3 / 69.0 |
-| subtractor PM / CM PM (deg) | 81.5 / 58.4 | 82.1 / 72.9 | 81.6 / 59.4 | 79.9 / 62.0 |
-| bias loop PM (deg) | 78.0 | 83.9 | 87.7 | 89.7 |
-| I_u x R_in (%), ELD, residue, ladder ratios (%) | -0.28, +0.50, +0.75, -0.39 | -1.73, +1.27, +1.57, +0.34 | -1.24, +0.42, +0.66, +0.42 | +1.10, -0.21, -0.05, -0.42 |
-| lattice drift from its trim point, real against ideal switches (%) | 0.07 to 0.23 | 0.12 to 0.30 | 0.10 to 0.21 | 0.12 to 0.33 |
-| quantizer bench (first-cut comparators), outer thresholds (mV, nominal +-311) | time step lost on clk | +-354.7 | +-349.6 | +-369.9 |
-| whole stage: tone error (dB), k_q, commit 57b3f51 | | +0.578, 1.455 | | |
+| integrator PM / CM PM (deg), limits 50 / 45 | 58.5 / 79.2 | 65.2 / 91.7 | 57.0 / 72.9 | 64.9 / 69.0 |
+| integrator GBW (MHz), budget 300 | 330 | 230, missed | 442 | 275, missed |
+| integrator and summer output common mode (mV), +-30 | +0.3, -2.6 | +12.6, +7.9 | +15.8, +11.5 | -12.3, -13.0 |
+| summer PM / CM PM (deg), drawn residue path on y | 52.3 / 72.2 | 59.3 / 102.4 | 48.4 / 103.7 | 57.3 / 69.0 |
+| subtractor PM / CM PM (deg), DC gain (dB), budget 60 | 81.5 / 58.9, 60.8 | 82.5 / 74.0, 62.1 | 82.4 / 61.9, 62.5 | 80.1 / 62.4, 60.9 |
+| bias loop PM (deg), drawn bias block | 75.8 | 81.9 | 84.9 | 87.2 |
+| I_u x R_in (+-1.5%), ELD, residue and ladder ratios (+-1%) | +0.27, +0.33, +0.52, -0.85 | -0.58, +0.58, +0.78, -0.75 | -0.65, +0.34, +0.51, -0.15 | +0.88, +0.17, +0.32, -0.12 |
+| lattice drift from its trim point at codes 16/16, 0/16, 31/16, 16/0, 16/31 (%), 0.3 | 0.07, 0.16, 0.19, 0.04, 0.15 | 0.20, 0.2995, 0.21, 0.12, 0.29 | 0.19, 0.25, 0.13, 0.16, 0.23 | 0.20, 0.27, 0.21, 0.10, 0.305 missed |
+| quantizer bench k_q (1.455 to 1.545), worst threshold (0.25 LSB) | 1.507, 0.002 | 1.535, 0.061 | 1.527, 0.016 | 1.462, 0.296 missed |
+| quantizer bench k_q drift from its trim point (+-0.7%) | +1.18, missed | +2.04, missed | +0.56 | -1.14, missed |
+| whole stage tone error (+-0.5 dB), stage k_q (1.455 to 1.545) | +0.227, 1.516 | +0.478, 1.554 missed | +0.370, 1.542 | -0.197, 1.464 |
 
-The figures without a commit come from the c8a4072 run.
-
+The integrator's GBW and the quantizer's drift at 85 C, with the stage k_q that follows
+from them at ss, 85 C and 1.14 V, need changes to the stage netlist that the trim-code
+table is checked against, so they wait for the next `make trim` (doc/failures.rst,
+Crossed corners on the third cut).
 
 Running it
 ----------
