@@ -52,7 +52,8 @@ xstage vdda vddd 0 inp inn vcm vref clk dly0 dly1 dly2 dly3 dly4
 * top of the ramp, where all fifteen comparators resolve a near-zero input while the
 * ladder is still starting. The 100 pA current tolerance of the whole-stage decks carries
 * it through at reltol 1e-3, for about 60% of the CPU time of reltol 1e-4 and the same
-* settling figure.
+* settling figure. benches/startup.tcl reruns a corner that still loses its step with the
+* tighter settings of the whole-stage decks.
 .option method=gear reltol=1e-3 rshunt=1e9 abstol=1e-10
 .control
 set num_threads=1

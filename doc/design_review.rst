@@ -213,7 +213,10 @@ Each finding is a failing case seen in simulation.
        judges each common mode as its mean over one clock period, because the comparator
        kicks at every edge otherwise set the reading by the end of the window.
      - ``startup`` row at every corner (169, 286 and 220 ns at tt, slow and fast on commit
-       37efa19).
+       37efa19; 175, 295 and 220 ns in the clean-clone CI run of commit a4c01a5). The
+       bench is now a command (``benches/startup.tcl``) that reruns a corner which still
+       loses the step with the whole-stage decks' tighter settings, which ss, wcs,
+       1.14 V, 85 C needed once (``make crossed``).
    * - F9
      - Three loop benches found their operating points only by the transient fallback.
      - misleads seven loop rows

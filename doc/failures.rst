@@ -678,9 +678,13 @@ Integrator GBW under 300 MHz at 85 C (open)
    The integrator OTA reads 230 MHz at ss, wcs, 1.14 V, 85 C and 275 MHz at ff, wcs,
    1.26 V, 85 C, against the 300 MHz of its budget, with 65.2 and 64.9 deg of margin.
    The whole stage at the first of these crossings reads a tone error of +0.478 dB,
-   inside the function row's +-0.5 dB, and k_q 1.554 +- 0.012 (function bench). A wider
-   tail or pair changes the stage netlist that the trim-code table is checked against, so
-   the repair waits for the next `make trim`. Both cases are rows of the crossed
+   inside the function row's +-0.5 dB, and k_q 1.554 +- 0.012 (function bench). The
+   OTA's bias follows vref over an rppd replica, so its reference current is 15.0 uA at
+   both wcs crossings against 18.4 and 18.6 uA at the bcs ones, and the GBW spans 230 to
+   442 MHz. A bias for the OTAs that does not follow the resistors, or a smaller Miller
+   capacitor with the margin at ss, bcs, -40 C (57.0 deg) checked, are the candidates.
+   Either changes the stage netlist that the trim-code table is checked against, so the
+   repair waits for the next `make trim`. Both cases are rows of the crossed
    configuration and are listed in signoff/pending.
 
 Quantizer gain drift from the trim point at 85 C (open)
@@ -694,6 +698,19 @@ Quantizer gain drift from the trim point at 85 C (open)
    85 C the lowest threshold sits at -333.9 mV, 0.296 LSB off the line through the
    other fourteen, against a quarter LSB. Both wait, as the integrator does, for a
    netlist change and the next `make trim`.
+
+Start-up time step at ss, 85 C
+   The start-up bench, added to the crossed configuration after its first run, lost its
+   time step on vdda at 95.7 ns at ss, wcs, 1.14 V, 85 C, on the clock edge just before
+   the top of the supply ramp. A 0.2 ns step cap lost it at 86.1 ns. reltol 1e-4 carried
+   it through (309 ns) at twice the CPU time, and a 10 uV voltage tolerance carried it
+   through (309 ns) and read tt, slow and fast as before (175, 296 and 220 ns) but lost
+   the step at ss, bcs, 1.14 V, -40 C at 86.3 ns, which had run with the committed
+   settings (262 ns). The bench is now a Tcl command that runs the deck with its own
+   settings and reruns a corner that loses the step with the whole-stage decks' ladder
+   (a 10 uV voltage tolerance, then reltol 1e-4). It read 175, 295 and 220 ns at tt,
+   slow and fast with no rerun, and 132, 309, 262 and 362 ns at the four crossings, with
+   one rerun at ss, wcs, 1.14 V, 85 C (`signoff sim`, working tree of commit 306296c).
 
 Lattice drift at the end of the gain bank
    With real switches against ideal ones, the lattice's 6.2 MHz transfer moves 0.305%

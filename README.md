@@ -178,7 +178,9 @@ failed on earlier runs (the dac levels at ss, 85 C and 1.14 V, the summer's outp
 mode at three crossings and the integrator's at two) are met there and keep their rows.
 The integrator loop and lattice benches found their operating points at ss, bcs, 1.14 V,
 -40 C only by ngspice's transient fallback, as signoff notes (signoff/pending,
-operating_points).
+operating_points). The start-up row was added after that run and read the figures in the
+table with `signoff sim` at each crossing; at ss, wcs, 1.14 V, 85 C its bench lost the
+time step once and read 309 ns on its rerun with tighter solver settings.
 
 | figure | ff, bcs, 1.14 V, 85 C | ss, wcs, 1.14 V, 85 C | ss, bcs, 1.14 V, -40 C | ff, wcs, 1.26 V, 85 C |
 |---|---|---|---|---|
@@ -193,6 +195,8 @@ operating_points).
 | quantizer bench k_q (1.455 to 1.545), worst threshold (0.25 LSB) | 1.507, 0.002 | 1.535, 0.061 | 1.527, 0.016 | 1.462, 0.296 missed |
 | quantizer bench k_q drift from its trim point (+-0.7%) | +1.18, missed | +2.04, missed | +0.56 | -1.14, missed |
 | whole stage tone error (+-0.5 dB), stage k_q (1.455 to 1.545) | +0.227, 1.516 | +0.478, 1.554 missed | +0.370, 1.542 | -0.197, 1.464 |
+| whole stage ELD latch hold margin (ps) | 200 | 291 | 296 | 162 |
+| start-up settling (ns), 1000 | 132 | 309 | 262 | 362 |
 
 The integrator's GBW and the quantizer's drift at 85 C, with the stage k_q that follows
 from them at ss, 85 C and 1.14 V, need changes to the stage netlist that the trim-code
