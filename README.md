@@ -89,7 +89,9 @@ The replay matched the whole stage to 60.8 to 65.7 dB under the tone at codes 16
 at the found codes. The trim bench then holds those codes at each corner's own supply and
 temperature, and in the CI run of commit a4c01a5 read -51.31 dBFS at tt (floor -47.48),
 -43.22 at slow and -37.41 at fast, and on the samples (which sit at the trim point) the
-figures above; the fit floors of the slow and fast records were not kept from that run.
+figures above. The fit floors of the slow and fast records were not kept from that run;
+the trim bench with the KLU solver (`signoff sim` on commit 8ad3a81) read the same
+leakage at slow and fast, with floors of -46.78 and -43.72 dBFS.
 
 The lattice rows' bounds are the reach of the trim banks around the schematic's typical
 figure (-2.76 dB, -38.0 deg). The drawn lattice (158,640 um^2), subtractor (51,191 um^2)
@@ -115,7 +117,7 @@ Other figures, from the same runs as the rows they go with unless a commit is na
 | figure | tt | slow | fast |
 |---|---|---|---|
 | stage-level k_q (decoded v against y, 64 clocks, standard error 0.012 to 0.013) | 1.508 | 1.545 | 1.477 |
-| residue peak over the fit, whole stage at the held codes (V), run of commit 57b3f51 before the summer change | 0.449 | 0.383 | 0.447 |
+| residue peak over the fit, whole stage at the held codes (V), trim bench on commit 8ad3a81 | 0.448 | 0.359 | 0.438 |
 | ELD latch hold margin (ps) | 208 | 291 | 169 |
 | whole-stage CPU seconds per simulated us, function bench with make trim's six runs sharing 8 cores | 689 | 553 | 492 |
 | noise groups R_in / integrator OTA / main DAC / summer and ELD DAC / residue path / bias (uV) | 22.3 / 18.0 / 29.4 / 22.2 / 23.2 / 7.4 | 23.4 / 21.3 / 30.9 / 23.4 / 23.3 / 7.1 | 21.2 / 16.3 / 27.8 / 21.0 / 22.6 / 7.4 |
