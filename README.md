@@ -134,30 +134,35 @@ at each corner with `signoff sim` on commit 57aa2b4.
 
 ### CI cost
 
-`.ci/run` on a clean clone of commit a4c01a5 beside a copy of shared/, with an empty HOME,
-ended with 19,014 s of user CPU over every process of `make check` and a wall time of
-3,319 s on 8 cores, against the 12,000 CPU seconds and 30 minutes that CI must keep
-(signoff/pending, ci_cost). `.ci/cpu.tcl` samples `/proc` once a second while the check
-runs and charges each process to the signoff run folder it works in. The largest charges
-were these (the smaller ones were not kept from that run):
+`.ci/run` on a clean clone of commit 84963de beside a copy of shared/, with an empty HOME,
+ended with `ci cpu total: 6933.593 s user and 48.584 s system over every process of make
+check` and a wall time of 1,234 s on 8 cores, inside the 12,000 CPU seconds and 30
+minutes that CI must keep. `.ci/cpu.tcl` samples `/proc` once a second while the check
+runs and charges each process to the signoff run folder it works in, so a process shorter
+than a sample can be missed; it charged 6,898 s of the total:
 
 | bench (all corners and samples) | CPU seconds |
 |---|---|
-| trim (six whole-stage records of 2.91 us and the inter-stage gain runs) | 11,596 |
-| function (three whole-stage runs of 0.99 us) | 1,933 |
-| flow (OpenROAD on two threads) | 1,767 |
-| startup | 1,503 |
-| summer_loop | 1,423 |
+| trim (six whole-stage records of 2.91 us and the inter-stage gain runs) | 4,198 |
+| flow (OpenROAD on two threads) | 735 |
+| startup | 711 |
+| function (three whole-stage runs of 0.99 us) | 662 |
+| summer_loop | 309 |
+| faults of the stage and the residue path | 75 |
+| integrator_loop, subtractor_loop, bias_loop, noise, logic | 94 |
+| residue_path configuration (DRC, cells, extraction, lattice_ac) | 34 |
+| netlists, layout and tests | 79 |
 
-The same decks cost far less CPU when fewer simulations share the machine: the function
-bench took 651 CPU seconds per simulated us in that run (1,933 s over three runs of
-0.99 us) and 272 at tt with `signoff sim` beside six other simulations (commit a4c01a5),
-and a copy of the summer loop deck took 171 CPU seconds at tt beside seven others against
-about 474 a corner in CI. Since that run the whole-stage decks
+The clean-clone run of commit a4c01a5, with the same netlists and the default solver in
+every deck, took 19,014 s and 3,319 s of wall time (trim 11,596 s, function 1,933 s,
+flow 1,767 s, startup 1,503 s and summer loop 1,423 s). Since then the whole-stage decks
 (function, trim and the trim search's records) and the summer loop bench use ngspice's
-KLU solver, which read every figure of those benches to the printed digit at tt, slow and
-fast and on the samples for 14 to 38% less CPU at tt (doc/failures.rst, KLU solver lost
-the start-up bench's time step). The start-up bench keeps the default solver.
+KLU solver, which read every figure of those benches to the printed digit at tt, slow
+and fast and on the samples for 14 to 38% less CPU at tt (doc/failures.rst, KLU solver
+lost the start-up bench's time step). That accounts for a small part of the difference.
+The rest is the machine's load: the flow and the start-up bench, whose simulations did not
+change, took 2.4 and 2.1 times less CPU in the later run. A run on a machine of two cores
+has not been made (signoff/pending, ci_cost).
 
 ### Work not in this tree yet
 
