@@ -671,8 +671,9 @@ Crossed corners on the third cut
 --------------------------------
 
 Figures in this section come from `signoff sim` runs of each bench of
-signoff/crossed/crossed.toml at each of its four crossings, on the netlists of commit
-a4c01a5, which the rows of that configuration now judge (`make crossed`).
+signoff/crossed/crossed.toml at each of its four crossings and from `signoff run` of that
+configuration (the recipe of `make crossed`) on commit 57aa2b4, on the netlists of commit
+a4c01a5, which no later commit here changed.
 
 Integrator GBW under 300 MHz at 85 C (open)
    The integrator OTA reads 230 MHz at ss, wcs, 1.14 V, 85 C and 275 MHz at ff, wcs,
@@ -690,7 +691,9 @@ Integrator GBW under 300 MHz at 85 C (open)
 Quantizer gain drift from the trim point at 85 C (open)
    The quantizer bench reads k_q 1.535 at ss, wcs, 1.14 V, 85 C against 1.504 at its
    trim point (ss at 27 C and 1.2 V), a drift of +2.04%, and 1.462 against 1.479 at ff,
-   wcs, 1.26 V, 85 C (-1.14%), against +-0.7%. At ss, bcs, -40 C the drift is +0.56%.
+   wcs, 1.26 V, 85 C (-1.14%), against +-0.7%. At ff, bcs, 1.14 V, 85 C, which the bench
+   could read only once its step was capped (below), it is +1.18% (1.507 against 1.490),
+   and at ss, bcs, -40 C +0.56%.
    The dac bench at the first crossing moves the ladder-to-main current ratio by -0.62%
    and I_u x R_in by -0.42% from the trim point, so the ladder step itself shrinks by
    about 1.0% and accounts for half of the drift. At the second it grows by about 0.47%
@@ -729,7 +732,8 @@ Quantizer bench time step at the fast trim point
    at 0.5 ns, as the whole-stage decks cap it. The bench now caps both passes at 0.5 ns
    and runs end to end at tt, slow and fast (commit 57aa2b4): k_q 1.4948, 1.5143 and
    1.4847, worst threshold 0.012, 0.035 and 0.026 LSB, drift from the trim point 0,
-   +0.64 and -0.37%. This closes the fourth attempt on the time step of this bench.
+   +0.64 and -0.37%, and at the four crossings with no step lost. It is the fourth
+   recorded attempt on this bench's time step and the first that runs every corner.
 
 
 Simulation cost on the third cut
