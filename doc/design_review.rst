@@ -357,9 +357,11 @@ densities.
      - blocks landing on a two-core machine
      - The replay at the held codes moved to ``make trim`` and the start-up bench runs at
        reltol 1e-3. ``.ci/run`` prints the CPU seconds of every bench, sampled from
-       ``/proc`` while the check runs, and the total. The budget is not met yet: 17,919 s
-       and 3,157 s of wall time in the clean-clone run of commit 57b3f51 (signoff/pending,
-       ci_cost).
+       ``/proc`` while the check runs, and the total. The whole-stage decks and the summer
+       loop bench run on the KLU solver. The clean-clone run of commit fedc2a8 took
+       7,523 s and 1,308 s of wall time on 8 cores, and 7,081 s and 3,674 s with two
+       cores visible (``taskset -c 0,1``); the run of commit a4c01a5 had taken 19,014 s
+       on a more loaded machine (README, CI cost).
      - ``.ci/run``; README.
 
 Review of the plan revised after the second cut

@@ -673,7 +673,8 @@ Crossed corners on the third cut
 Figures in this section come from `signoff sim` runs of each bench of
 signoff/crossed/crossed.toml at each of its four crossings and from `signoff run` of that
 configuration (the recipe of `make crossed`) on commit 57aa2b4, on the netlists of commit
-a4c01a5, which no later commit here changed.
+a4c01a5, which no later commit here changed. That configuration takes the lattice,
+subtractor and bias block as their merged extraction and the other cells as schematics.
 
 Integrator GBW under 300 MHz at 85 C (open)
    The integrator OTA reads 230 MHz at ss, wcs, 1.14 V, 85 C and 275 MHz at ff, wcs,

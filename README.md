@@ -161,8 +161,12 @@ KLU solver, which read every figure of those benches to the printed digit at tt,
 and fast and on the samples for 14 to 38% less CPU at tt (doc/failures.rst, KLU solver
 lost the start-up bench's time step). That accounts for a small part of the difference.
 The rest is the machine's load: the flow and the start-up bench, whose simulations did not
-change, took 2.4 and 2.1 times less CPU in the later run. A run on a machine of two cores
-has not been made (signoff/pending, ci_cost).
+change, took 2.4 and 2.1 times less CPU in the later run, so the total moves two to three
+times with the machine's load. The clean-clone run of commit fedc2a8 took 7,523 s and
+1,308 s on 8 cores, and a second clean-clone run of that commit under `taskset -c 0,1`,
+where signoff saw two cores and ran two simulations at a time, passed with 7,081 s of user
+CPU in 3,674 s of wall time, inside the 120 minutes that CI must keep on two cores. That
+run emulates a machine of two cores on this one; no machine of two cores was used.
 
 ### Work not in this tree yet
 
@@ -179,8 +183,11 @@ on this table.
 `make crossed` runs `signoff run signoff/crossed/crossed.toml` outside CI: each block's
 bench, and the whole stage's function bench, at the four crossings of process, passives,
 supply and temperature that the locked corners leave out, judged on rows that hold each
-block to its budget. On commit 57aa2b4 it ended SIGNOFF FAIL with 20 of its 25 rows met;
-the five it missed are listed in signoff/pending under `crossed:`, and the cases that
+block to its budget. The configuration takes the lattice, subtractor and bias block as
+their merged extraction, so the lattice, subtractor loop and bias loop rows are judged on
+extracted cells, and every other bench simulates the schematics of its other cells with
+those three extracted wherever it instantiates them. On commit 57aa2b4 it ended SIGNOFF
+FAIL with 20 of its 25 rows met; the five it missed are listed in signoff/pending under `crossed:`, and the cases that
 failed on earlier runs (the dac levels at ss, 85 C and 1.14 V, the summer's output common
 mode at three crossings and the integrator's at two) are met there and keep their rows.
 The integrator loop and lattice benches found their operating points at ss, bcs, 1.14 V,
